@@ -1,0 +1,27 @@
+BUILD := build
+SCRATCH := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/ctrl)
+RTL := rtl/kumrel_ctrl.sv rtl/kumrel_ctrl_cosim.sv
+
+.PHONY: rtl ctrl-reset test-tools
+
+# CONTROLLER FOR D_COSIM
+# vlnggen names its output after a .v source only, so a .sv build comes out as .so and is renamed.
+rtl: $(BUILD)/kumrel_ctrl.so
+
+$(BUILD)/kumrel_ctrl.so: $(RTL)
+	rm -rf $(BUILD)/vlnggen
+	mkdir -p $(BUILD)/vlnggen
+	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module kumrel_ctrl_cosim -Wall $(abspath $(RTL)) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	test -f $(BUILD)/vlnggen/.so || { cat $(BUILD)/vlnggen/vlnggen.log; exit 1; }
+	mv $(BUILD)/vlnggen/.so $@
+
+# RESET TEST IN ICARUS
+ctrl-reset:
+	mkdir -p $(SCRATCH)
+	iverilog -g2012 -Wall -Wno-timescale -o $(SCRATCH)/ctrl_reset.vvp tb/ctrl/kumrel_ctrl_reset_tb.sv rtl/kumrel_ctrl.sv
+	vvp -n $(SCRATCH)/ctrl_reset.vvp
+
+# MEASUREMENT CODE
+test-tools:
+	python3 -m pytest -q tests/test_droop.py tests/test_steady.py

@@ -1,0 +1,65 @@
+// Unit controller of the KUMREL digital loop: a gated-clock bidirectional thermometer register.
+
+module kumrel_ctrl #(
+  parameter int K = 8  // SAT hold count
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        lo,   // VREG < 1.14 V
+  input  logic        mid,  // VREG < 1.20 V
+  input  logic        hi,   // VREG > 1.22 V
+  input  logic        sat,  // analog share near full, asynchronous
+  output logic [15:0] en    // en[0] turns on first
+);
+
+  localparam int COUNT_WIDTH = (K > 1) ? $clog2(K) : 1;
+
+  // SAT HOLD
+  logic [COUNT_WIDTH-1:0] count;
+  logic                   sat_mid;
+  logic                   sat_step;
+
+  assign sat_mid  = sat & mid;
+  assign sat_step = sat_mid & (count == COUNT_WIDTH'(K - 1));
+
+  // CLOCK GATE
+  // The enable latch is transparent while clk is high, so the OR gate holds gated_clk
+  // high through the low phase when the latched enable is low.
+  logic enable;
+  logic enable_latched;
+  logic gated_clk;
+
+  assign enable = lo | hi | sat_mid | (count != '0);
+
+  always_latch begin
+    if (!rst_n)
+      enable_latched = 1'b0;
+    else if (clk)
+      enable_latched = enable;
+  end
+
+  assign gated_clk = clk | ~enable_latched;
+
+  // REGISTER
+  // Any step restarts the SAT count, so the analog loop settles for K cycles after each move.
+  always_ff @(negedge gated_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      en    <= '0;
+      count <= '0;
+    end else if (lo) begin
+      en    <= {en[14:0], 1'b1};
+      count <= '0;
+    end else if (hi) begin
+      en    <= {1'b0, en[15:1]};
+      count <= '0;
+    end else if (sat_step) begin
+      en    <= {en[14:0], 1'b1};
+      count <= '0;
+    end else if (sat_mid) begin
+      count <= count + 1'b1;
+    end else begin
+      count <= '0;
+    end
+  end
+
+endmodule

@@ -1,0 +1,230 @@
+// Reset and gating test of the unit controller in Icarus, from unknown inputs and registers.
+
+`timescale 1ns / 1ps
+
+module kumrel_ctrl_reset_tb;
+
+  localparam int K = 8;
+  localparam real PERIOD = 5.0;
+  localparam int STDERR = 32'h8000_0002;
+
+  logic        clk;
+  logic        rst_n;
+  logic        lo;
+  logic        mid;
+  logic        hi;
+  logic        sat;
+  logic [15:0] en;
+
+  kumrel_ctrl #(.K(K)) dut (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .lo    (lo),
+    .mid   (mid),
+    .hi    (hi),
+    .sat   (sat),
+    .en    (en)
+  );
+
+  int unknown_outputs = 0;
+  int failures = 0;
+  int gated_falls = 0;
+  int expected_units = 0;
+  int expected_count = 0;
+  bit clock_running = 0;
+
+  always @(negedge dut.gated_clk) gated_falls++;
+
+  // CLOCK
+  initial begin
+    wait (clock_running);
+    forever begin
+      clk = 1'b1;
+      #(PERIOD / 2);
+      clk = 1'b0;
+      #(PERIOD / 2);
+    end
+  end
+
+  // CHECKS
+  function automatic int unknown_bits(input logic [15:0] value);
+    int total = 0;
+    for (int bit_index = 0; bit_index < 16; bit_index++)
+      if ($isunknown(value[bit_index])) total++;
+    return total;
+  endfunction
+
+  task automatic sample_outputs(input string where);
+    int unknown = unknown_bits(en);
+    if (unknown != 0) begin
+      unknown_outputs += unknown;
+      $fdisplay(STDERR, "%s: en = %b has %0d unknown bits at %0t", where, en, unknown, $time);
+    end
+  endtask
+
+  task automatic expect_state(input string where);
+    sample_outputs(where);
+    if (en !== 16'((32'd1 << expected_units) - 1)) begin
+      failures++;
+      $fdisplay(STDERR, "%s: en = %b, expected %0d units at %0t", where, en, expected_units, $time);
+    end
+  endtask
+
+  // One clock cycle: comparator outputs change just after CLK rise, as the latches do.
+  task automatic cycle(input logic lo_next, input logic mid_next, input logic hi_next,
+                       input logic sat_next, input string where);
+    @(posedge clk);
+    #0.4;
+    lo  = lo_next;
+    mid = mid_next;
+    hi  = hi_next;
+    sat = sat_next;
+    @(negedge clk);
+    if (lo) begin
+      if (expected_units < 16) expected_units++;
+      expected_count = 0;
+    end else if (hi) begin
+      if (expected_units > 0) expected_units--;
+      expected_count = 0;
+    end else if (sat && mid) begin
+      expected_count++;
+      if (expected_count == K) begin
+        if (expected_units < 16) expected_units++;
+        expected_count = 0;
+      end
+    end else begin
+      expected_count = 0;
+    end
+    #0.4;
+    expect_state(where);
+  endtask
+
+  task automatic repeat_cycle(input int cycles, input logic lo_next, input logic mid_next,
+                              input logic hi_next, input logic sat_next, input string where);
+    repeat (cycles) cycle(lo_next, mid_next, hi_next, sat_next, where);
+  endtask
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      failures++;
+      $fdisplay(STDERR, "%s failed at %0t", what, $time);
+    end
+  endtask
+
+  // SEQUENCE
+  int falls_before;
+  int seed = 7;
+
+  initial begin
+    // Power-up: every input and register unknown
+    #3;
+    rst_n = 1'b0;
+    #1;
+    sample_outputs("reset, clock and inputs unknown");
+
+    clock_running = 1;
+    repeat (3) begin
+      @(negedge clk);
+      sample_outputs("reset, clock running, inputs unknown");
+    end
+
+    // Comparators give random states before the first release
+    repeat (4) begin
+      @(posedge clk);
+      #0.4;
+      {lo, mid, hi, sat} = 4'($random(seed));
+      @(negedge clk);
+      #0.4;
+      sample_outputs("reset, random inputs");
+    end
+    check(en === 16'h0000, "all units off in reset");
+
+    @(posedge clk);
+    #1.0;
+    {lo, mid, hi, sat} = 4'b0000;
+    rst_n = 1'b1;
+    expected_units = 0;
+    expected_count = 0;
+    @(negedge clk);
+    #0.4;
+    expect_state("release");
+
+    // Idle in the dead zone: no register clock
+    falls_before = gated_falls;
+    repeat_cycle(10, 0, 0, 0, 0, "zone idle");
+    check(gated_falls == falls_before, "no gated clock fall in the zone");
+
+    // SAT high with MID false: clock stays gated
+    falls_before = gated_falls;
+    repeat_cycle(20, 0, 0, 0, 1, "sat without mid");
+    check(gated_falls == falls_before, "no gated clock fall with sat and not mid");
+
+    // LO burst adds, HI burst sheds
+    repeat_cycle(5, 1, 1, 0, 0, "lo burst");
+    check(expected_units == 5, "lo burst adds five units");
+    repeat_cycle(3, 0, 0, 1, 0, "hi burst");
+    check(expected_units == 2, "hi burst sheds three units");
+
+    // R2: the first step after a HI burst and a zone stretch must add
+    repeat_cycle(4, 0, 0, 0, 0, "zone after hi");
+    cycle(1, 1, 0, 0, "first lo after hi");
+    check(expected_units == 3, "first lo after hi adds");
+
+    // LO wins over HI
+    cycle(1, 1, 1, 0, "lo and hi");
+    check(expected_units == 4, "lo takes priority over hi");
+
+    // SAT add after K cycles of sat and mid, then the count restarts
+    repeat_cycle(K - 1, 0, 1, 0, 1, "sat hold");
+    check(expected_units == 4, "no sat add before K cycles");
+    cycle(0, 1, 0, 1, "sat hold");
+    check(expected_units == 5, "sat add at K cycles");
+    repeat_cycle(K, 0, 1, 0, 1, "sat hold again");
+    check(expected_units == 6, "second sat add after K more cycles");
+
+    // A broken SAT hold clears the count, then the clock gates off
+    repeat_cycle(K - 2, 0, 1, 0, 1, "sat hold broken");
+    cycle(0, 0, 0, 1, "sat drops mid");
+    check(dut.count === '0, "count cleared when mid drops");
+    falls_before = gated_falls;
+    repeat_cycle(10, 0, 0, 0, 1, "sat without mid after count");
+    check(gated_falls == falls_before, "clock gated after count cleared");
+    repeat_cycle(K - 1, 0, 1, 0, 1, "sat hold after break");
+    check(expected_units == 6, "broken hold adds nothing early");
+    cycle(0, 1, 0, 1, "sat hold after break");
+    check(expected_units == 7, "full hold after break adds");
+
+    // Both ends saturate
+    repeat_cycle(12, 1, 1, 0, 0, "lo to full");
+    check(en === 16'hffff, "sixteen units at most");
+    repeat_cycle(20, 0, 0, 1, 0, "hi to empty");
+    check(en === 16'h0000, "no units at least");
+
+    // Random comparator and SAT states
+    repeat (400) begin
+      logic [3:0] draw;
+      draw = 4'($random(seed));
+      cycle(draw[3], draw[2], draw[1], draw[0], "random inputs");
+    end
+
+    // Reset in the middle of a run
+    repeat_cycle(6, 1, 1, 0, 0, "lo before second reset");
+    #0.7;
+    rst_n = 1'b0;
+    #0.5;
+    check(en === 16'h0000 && dut.count === '0, "asynchronous reset clears units and count");
+    sample_outputs("second reset");
+
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("failures = %0d", failures);
+    if (failures != 0) $fatal(1, "controller checks failed");
+    $finish(0);
+  end
+
+  // Watchdog
+  initial begin
+    #100us;
+    $fatal(1, "reset test timed out");
+  end
+
+endmodule
