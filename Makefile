@@ -24,4 +24,4 @@ ctrl-reset:
 
 # MEASUREMENT CODE
 test-tools:
-	OPENBLAS_NUM_THREADS=1 python3 -m pytest -q tests/test_droop.py tests/test_steady.py
+	OPENBLAS_NUM_THREADS=1 python3 -m pytest -q -p no:cacheprovider tests/test_droop.py tests/test_steady.py
