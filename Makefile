@@ -25,3 +25,16 @@ ctrl-reset:
 # MEASUREMENT CODE
 test-tools:
 	OPENBLAS_NUM_THREADS=1 python3 -m pytest -q -p no:cacheprovider tests/test_droop.py tests/test_steady.py
+
+# WHOLE CIRCUIT
+# The main job: droop after the 0.2 to 5 mA step at tt, every clock phase, VIN 1.62 V
+.PHONY: all droop test
+.DEFAULT_GOAL := droop
+all: droop
+
+droop: rtl
+	signoff sim signoff/kumrel.toml droop --corner tt --at vdd=1.62
+
+# What CI runs
+test: rtl test-tools
+	signoff run signoff/kumrel.toml

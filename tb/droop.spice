@@ -5,8 +5,9 @@
 
 *---- Parameters ----
 .param phase = 0
-* The step lands 300 ns after reset release plus the phase within the clock period
-.param tstep = {320n + phase*tclk}
+* The step lands 300 ns after reset release, plus the phase within the clock period
+.param offset = {phase}
+.param tstep = {320n + offset*tclk}
 .param tstop = {tstep + 1.6u}
 .csparam tstop = {tstop}
 

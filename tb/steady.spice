@@ -7,13 +7,13 @@
 * Each load is held 1.3 us: 0.3 us to settle, then the last 1 us is watched
 .param thold = 1.3u
 .param t1 = {trst + thold}
-.param t2 = {t1 + 0.5u}
+.param t2 = {t1 + 0.3u}
 .param t3 = {t2 + thold}
-.param t4 = {t3 + 1u}
+.param t4 = {t3 + 0.6u}
 .param t5 = {t4 + thold}
-.param t6 = {t5 + 1u}
+.param t6 = {t5 + 0.6u}
 .param t7 = {t6 + thold}
-.param t8 = {t7 + 0.5u}
+.param t8 = {t7 + 0.3u}
 .param tstop = {t8 + thold}
 .csparam tstop = {tstop}
 
@@ -21,7 +21,8 @@
 * Supply with 50 mohm of package and grid resistance
 VIN vin_src 0 {vdd}
 RIN vin_src vin 0.05
-* Load 0.1 -> 2 -> 10 -> 2 -> 0.1 mA by ramps of 0.5 to 1 us, measured through VSENSE
+* Load 0.1 -> 2 -> 10 -> 2 -> 0.1 mA by ramps of 0.3 to 0.6 us (one unit in 15 clock cycles or
+* more), measured through VSENSE
 VSENSE vreg vload 0
 ILOAD vload 0 PWL(0 0.1m {t1} 0.1m {t2} 2m {t3} 2m {t4} 10m {t5} 10m {t6} 2m {t7} 2m {t8} 0.1m)
 

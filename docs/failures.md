@@ -1,0 +1,55 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+## Analog loop
+
+- **OTA polarity.** With INP on the output-side input device, OUT fell as VREG rose and the loop
+  was positive. INP moved to the mirror-diode side.
+- **OTA mirror headroom at ss_cold.** An L = 1 PMOS mirror needs about 1.25 V of source-to-gate
+  voltage at -40 C, so OBAL sat at 0.37 V and the input pair went into triode. The mirror went to
+  L = 0.18 and its diode closes through 15 kohm, which lifts OBAL 0.22 V above the mirror gate.
+- **Buffer tail starved at ss_cold.** With OBAL at 0.74 V the tail node sat at 58 mV and the full
+  share was 0.58 mA. Fixed by the OBAL lift and a W/L = 4 bias unit.
+- **Short mirrors at ff_hot.** At L = 0.15 drain-induced barrier lowering turned the 1:12 NMOS
+  mirror into about 1:40 and raised the PASSA ratio 3.6x in weak inversion: 580 uA of minimum share
+  and 6.6 mA of full share. The fold went to L = 0.5, the NMOS mirror, the shunt diode and PASSA to
+  L = 0.3, and the minimum-share sink was made smaller.
+- **PASSA ratio.** At L = 0.15 and 16x the full share was 1.2 mA at ss_cold, below the 1.5 mA loop
+  point; 24x restored it but cut the ff_hot phase margin to 43 to 45 degrees. PASSA is 16x at
+  L = 0.3.
+- **No turn-off room at ff_hot.** The buffer's pair needs about 0.4 V above its half-share point to
+  reach the minimum share, and OTA OUT has about 0.3 V above OBAL there. Unequal degeneration moves
+  the half-share point 50 mV below OBAL; the 40 uA loop point at ff_hot is still not reached
+  (listed in `signoff/pending`).
+- **Deck mistakes.** A second `op` in `.control` starts a new plot and drops the vectors made
+  before it, and `>` in `.control` is a redirect. Values now pass through `set` variables, and
+  comparisons use `gt` and `lt`.
+
+## Controller and its build
+
+- **vlnggen output name.** vlnggen names its library after a `.v` source only, so a `.sv` build came
+  out as `build/.so`, and it exits 0 when Verilator fails. The Makefile builds in `build/vlnggen`,
+  checks that the library exists and renames it.
+- **`.param` in `.control`.** A `.control` block cannot read a `.param`, so `$&vdd` was empty and
+  every measure of the cosim deck failed. The decks export what they need with `.csparam`.
+- **Reset bench output.** Icarus's `$finish` prints a line on stdout, which the bench's only output
+  line must not share: `$finish(0)`, with diagnostics on stderr.
+
+## Measurement code
+
+- **Steady windows ran into the ramps.** With 5 ns bins and a 1% band, windows ran 5 to 15 ns into
+  the next ramp and inflated ripple and shifts. Each window now ends at the last sample within 0.1%
+  of its stretch's median load.
+- **Wrong-order case.** The first case for a wrong load order merged two equal holds into one
+  stretch, so it tested the count of windows rather than their order. The case now uses 0.1, 10, 2,
+  10 and 0.1 mA.
+- **numpy threads.** OpenBLAS started a thread per core under the tools; they run with
+  `OPENBLAS_NUM_THREADS=1`.
+
+## Benches
+
+- **Bench parameters.** signoff requires a swept parameter to appear as `{phase}` in the deck; the
+  droop deck first used `phase` only inside a larger expression and was refused.
+- **Counting units.** The quiescent and supply decks first lost their `nunits` line in an edit,
+  and ngspice has no `round()`; both failed at their first run and now use `floor(x + 0.5)`.
