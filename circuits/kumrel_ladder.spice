@@ -81,13 +81,14 @@ XRDT VREF VREF VSS sky130_fd_pr__res_high_po W=1.41 L=4.69
 XRDB VSS VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.69
 
 * TAP CAPACITORS
-* nfet_01v8 gate capacitance, about 20 pF a tap (2400 um2). The taps sit at 1.14 to 1.22 V, so
-* the channel is in strong inversion and the capacitance is near Cox. A comparator's kickback
-* charge that the precharge does not return stays at about 20 fC / 20 pF = 1 mV a cycle and
-* leaks back through the string (6 kOhm, 120 ns).
-XC122 VSS T122 VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=12 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
-XC120 VSS T120 VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=12 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
-XC114 VSS T114 VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=12 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+* nfet_01v8 gate capacitance, about 30 pF a tap (3600 um2). The taps sit at 1.14 to 1.22 V, so
+* the channel is in strong inversion and the capacitance is near Cox. Each comparator input
+* takes its channel charge (about 30 fC) from the tap at every evaluation and returns it at
+* precharge; the string (6 kOhm) is far too slow to help, so the tap capacitance alone sets
+* the ripple.
+XC122 VSS T122 VSS VSS sky130_fd_pr__nfet_01v8 W=300 L=12 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
+XC120 VSS T120 VSS VSS sky130_fd_pr__nfet_01v8 W=300 L=12 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
+XC114 VSS T114 VSS VSS sky130_fd_pr__nfet_01v8 W=300 L=12 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
 
 * FILTERED T120
 * About 50 kOhm and 2 pF: 100 ns, so MID's kickback at 200 MHz reaches the OTA's reference
