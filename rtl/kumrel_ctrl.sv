@@ -16,6 +16,7 @@ module kumrel_ctrl #(
 
   // SAT HOLD
   logic [COUNT_WIDTH-1:0] count;
+  logic                   shed_hold;  // a shed was made on the last edge
   logic                   sat_mid;
   logic                   sat_step;
 
@@ -29,7 +30,7 @@ module kumrel_ctrl #(
   logic enable_latched;
   logic gated_clk;
 
-  assign enable = lo | hi | sat_mid | (count != '0);
+  assign enable = lo | hi | sat_mid | (count != '0) | shed_hold;
 
   always_latch begin
     if (!rst_n)
@@ -42,23 +43,32 @@ module kumrel_ctrl #(
 
   // REGISTER
   // Any step restarts the SAT count, so the analog loop settles for K cycles after each move.
+  // HI sheds on every other edge: VREG falls back through 1.22 V a few cycles after the units
+  // already match the load, and shedding at the full rate then undershoots into a second LO burst.
   always_ff @(negedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
-      en    <= '0;
-      count <= '0;
+      en        <= '0;
+      count     <= '0;
+      shed_hold <= 1'b0;
     end else if (lo) begin
-      en    <= {en[14:0], 1'b1};
-      count <= '0;
+      en        <= {en[14:0], 1'b1};
+      count     <= '0;
+      shed_hold <= 1'b0;
     end else if (hi) begin
-      en    <= {1'b0, en[15:1]};
-      count <= '0;
+      if (!shed_hold)
+        en      <= {1'b0, en[15:1]};
+      count     <= '0;
+      shed_hold <= ~shed_hold;
     end else if (sat_step) begin
-      en    <= {en[14:0], 1'b1};
-      count <= '0;
+      en        <= {en[14:0], 1'b1};
+      count     <= '0;
+      shed_hold <= 1'b0;
     end else if (sat_mid) begin
-      count <= count + 1'b1;
+      count     <= count + 1'b1;
+      shed_hold <= 1'b0;
     end else begin
-      count <= '0;
+      count     <= '0;
+      shed_hold <= 1'b0;
     end
   end
 
