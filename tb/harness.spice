@@ -8,6 +8,8 @@
 *---- Parameters ----
 .param tclk = 5n
 .param trst = 20n
+* Logic high of the controller's bridges, to count units from their enables
+.csparam vlogic = {vdd}
 
 *---- Force ----
 * Reference and bias as delivered on chip: 1.3 V through 1 kohm, 10 uA from their own supply

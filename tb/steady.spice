@@ -37,7 +37,7 @@ set t120_idle = "$&t120_idle"
 tran 50p $&tstop
 let vreg = v(vreg)
 let iload = i(vsense)
-let nunits = (v(xdut.en0) + v(xdut.en1) + v(xdut.en2) + v(xdut.en3) + v(xdut.en4) + v(xdut.en5) + v(xdut.en6) + v(xdut.en7) + v(xdut.en8) + v(xdut.en9) + v(xdut.en10) + v(xdut.en11) + v(xdut.en12) + v(xdut.en13) + v(xdut.en14) + v(xdut.en15)) / v(vin)
+let nunits = (v(xdut.en0) + v(xdut.en1) + v(xdut.en2) + v(xdut.en3) + v(xdut.en4) + v(xdut.en5) + v(xdut.en6) + v(xdut.en7) + v(xdut.en8) + v(xdut.en9) + v(xdut.en10) + v(xdut.en11) + v(xdut.en12) + v(xdut.en13) + v(xdut.en14) + v(xdut.en15)) / vlogic
 meas tran t120_clocked avg v(xdut.t120) from=0.5u to=1.3u
 let tap_shift_mv = 1000 * (t120_clocked - $t120_idle)
 echo "tap_shift_mv = $&tap_shift_mv"
