@@ -28,11 +28,13 @@ meas tran iload avg i(vsense) from=$&tfrom to=$&tstop
 meas tran iref avg i(vref) from=$&tfrom to=$&tstop
 meas tran nmax max nunits from=$&tfrom to=$&tstop
 meas tran nmin min nunits from=$&tfrom to=$&tstop
-let iq_ua = 1e6 * (-ivin - iload)
+* The controller's gated-state current is added by the post script, from the kit's Liberty
+let iq_circuit_ua = 1e6 * (-ivin - iload)
 let iref_ua = -1e6 * iref
 let units_on = nmax
 let shifts = floor(nmax - nmin + 0.5)
-echo "iq_ua = $&iq_ua"
+echo "iq_circuit_ua = $&iq_circuit_ua"
+echo "$&iq_circuit_ua" > iq_circuit.txt
 echo "iref_ua = $&iref_ua"
 echo "units_on = $&units_on"
 echo "shifts = $&shifts"

@@ -24,6 +24,14 @@ def measure(time, vreg, vin, frequency, periods):
     ripple_out = tone_amplitude(time, vreg, frequency, start, stop)
     if ripple_in < 1e-4:
         raise WaveformError(f"no tone on VIN at {frequency:g} Hz ({ripple_in:.3g} V)")
+    # Every period of the window must carry the same tone, or the run began it too late
+    for period in range(periods):
+        first = start + period / frequency
+        each = tone_amplitude(time, vin, frequency, first, first + 1 / frequency)
+        if abs(each - ripple_in) > 0.05 * ripple_in:
+            raise WaveformError(f"the tone on VIN is not steady over the last {periods} periods "
+                                f"({1e3 * each:.3g} mV in period {period + 1}, "
+                                f"{1e3 * ripple_in:.3g} mV over all)")
     if ripple_out <= 0:
         raise WaveformError("VREG carries nothing at the tone")
     return [("psr_db", 20 * np.log10(ripple_in / ripple_out)),

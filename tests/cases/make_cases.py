@@ -174,6 +174,32 @@ def steady_cases():
         handle.writelines(garbled)
 
 
+# SUPPLY REJECTION
+# 1 MHz tone from 1 us, 2 ns samples, with 200 MHz clock ripple riding on VREG
+
+
+def psr_case(name, vin_tone, vreg_tone, stop=3e-6, phase=0.7):
+    time = np.arange(0, stop + 1e-12, 2e-9)
+    on = time >= 1e-6
+    tone = np.sin(2 * np.pi * 1e6 * (time - 1e-6)) * on
+    vin = 1.62 + vin_tone * tone
+    vreg = (1.19 + vreg_tone * np.sin(2 * np.pi * 1e6 * (time - 1e-6) + phase) * on
+            + 0.3e-3 * np.sin(2 * np.pi * 200e6 * time))
+    write(name, {"time": time, "vreg": vreg, "vin": vin, "nunits": np.full_like(time, 6.0)})
+
+
+def psr_cases():
+    # 20 mV on VIN, 2 mV on VREG: 20 dB
+    psr_case("psr_correct.txt", 20e-3, 2e-3)
+    # 20 mV on VIN, 4 mV on VREG: 14 dB
+    psr_case("psr_halved.txt", 20e-3, 4e-3)
+    # No tone on VIN
+    psr_case("psr_no_tone.txt", 0.0, 2e-3)
+    # Tone for 1.5 periods only
+    psr_case("psr_short.txt", 20e-3, 2e-3, stop=2.5e-6)
+
+
 if __name__ == "__main__":
     droop_cases()
     steady_cases()
+    psr_cases()

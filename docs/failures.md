@@ -53,3 +53,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   droop deck first used `phase` only inside a larger expression and was refused.
 - **Counting units.** The quiescent and supply decks first lost their `nunits` line in an edit,
   and ngspice has no `round()`; both failed at their first run and now use `floor(x + 0.5)`.
+- **Supply rejection from a late tone.** `psr.py` first took the last two periods of the run
+  whatever the tone's start, so a run that began its tone 1.5 periods before the end read 15 mV on
+  VIN instead of 20 mV and still printed a figure. Its pytest case caught it: the tool now requires
+  the same tone amplitude in every period of the window.
