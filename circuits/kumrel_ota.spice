@@ -28,8 +28,10 @@ XMINP mirror_gate INP tail VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=1.45
 * The diode closes through 15 kOhm, so its drain (OBAL, the balanced output level) sits
 * 0.22 V above its gate: at ss_cold, VIN 1.62 V, the buffer's pair then keeps about 0.15 V
 * for its tail and OUT 0.35 V of swing below balance.
-XMPD OBAL mirror_gate VIN VIN sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMPO OUT mirror_gate VIN VIN sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMPD OBAL mirror_gate VIN VIN sky130_fd_pr__pfet_01v8 W=25 L=0.18 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+* Output side 6:5: OUT sits at OBAL with VREG about 12 mV under T120F, which puts the
+* band's minimum-share end (40 uA) at 1.198 to 1.204 V, under HI's worst-case trip
+XMPO OUT mirror_gate VIN VIN sky130_fd_pr__pfet_01v8 W=30 L=0.18 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 XRL OBAL mirror_gate VSS sky130_fd_pr__res_high_po W=0.35 L=15.8
 

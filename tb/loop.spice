@@ -5,6 +5,11 @@
 
 *---- Parameters ----
 .param ishare = 40e-6
+* atfull = 1: ishare is ignored and the loop runs at 95% of the corner's full share
+.param atfull = 0
+.csparam atfull = {atfull}
+* full share: read with VREG held at 1.17 V, below the band
+.param vfull = 1.17
 * VIN and VREF source resistance
 .param rsupply = 0.2
 .param rref = 100
@@ -18,8 +23,14 @@ RREFERENCE reference vref {rref}
 IBIAS supply ibias {ibias}
 * load: the analog share plus whatever the off units leak (set after a first operating point)
 ILOAD vreg 0 {ishare}
-* ammeter on the units' common VREG
+* ammeter on the units' common VREG, and on PASSA's feed
 VUNITS vreg vreg_units 0
+VPASSA vin vin_passa 0
+* DC hold on VREG through 1 GH: it sets the operating point (the loop has a second one with
+* VREG near VIN, found at ff_hot 40 uA, that a free operating point can fall into) and is open
+* from 10 Hz up. The deck moves it to the VREG where it carries no current.
+VHOLD hold 0 {vfull}
+LHOLD hold vreg 1e9
 * Tian probe: vreg drives, the OTA's INP listens
 VPROBE vreg inp dc 0 ac 0
 IPROBE 0 vreg dc 0 ac 0
@@ -28,7 +39,7 @@ IPROBE 0 vreg dc 0 ac 0
 XLADDER vref 0 t122 t120 t114 t120f kumrel_ladder
 XOTA vin 0 inp t120f ota_out obal ibias vbn kumrel_ota
 XBUFFER vin 0 ota_out obal vg vbn sat kumrel_buffer
-XPASSA vin vg vreg kumrel_passa
+XPASSA vin_passa vg vreg kumrel_passa
 XDECAP vreg 0 bench_decap
 * 16 power units, off while the controller is in reset
 XUNIT1 vin 0 0 vreg_units kumrel_unit
@@ -50,42 +61,78 @@ XUNIT16 vin 0 0 vreg_units kumrel_unit
 .nodeset v(vreg)=1.2 v(inp)=1.2
 
 *---- Save ----
-.save i(VUNITS) v(vreg) v(inp) v(vin) v(ota_out) i(VPROBE) v(xbuffer.tail) v(xbuffer.source_in) v(xbuffer.source_bal)
+.save i(VUNITS) i(VPASSA) i(VHOLD) v(vreg) v(inp) v(vin) v(ota_out) i(VPROBE) v(xbuffer.tail) v(xbuffer.source_in) v(xbuffer.source_bal)
 
 .control
 * OPERATING POINT
-* The off units leak up to 0.15 mA at ff_hot; the load takes it on top of the share.
-op
-let share = @ILOAD[dc]
-let leak = -i(VUNITS)
-set share_value = "$&share"
-set leak_value = "$&leak"
-if leak gt 0
-  let load = share + leak
-  alter ILOAD dc = $&load
+* VREG swept under the hold; the point is where the hold carries no current. The off units
+* leak up to 0.15 mA at ff_hot, so the load is the share plus their leakage there.
+set found_flag = 1
+if atfull gt 0
   op
+  let full_share = i(VPASSA)
+  let full_ua = full_share * 1e6
+  echo full_share_ua = $&full_ua
+  let share = 0.95 * full_share
+else
+  let share = @ILOAD[dc]
 end
-echo unit_leak_ua = $leak_value
+set share_value = "$&share"
+alter ILOAD dc = $share_value
+dc VHOLD 1.1 1.3 0.5m
+let leak = -i(VUNITS)
+meas dc leak_hold find leak at=1.2
+let load = $share_value + leak_hold
+if leak_hold lt 0
+  let load = $share_value
+end
+set load_value = "$&load"
+alter ILOAD dc = $load_value
+dc VHOLD 1.1 1.3 0.5m
+let hold = i(VHOLD)
+let hold_top = vecmax(hold)
+let hold_bottom = vecmin(hold)
+if hold_top * hold_bottom gt 0
+  echo the share cannot meet the load between 1.1 and 1.3 V: no operating point
+  set found_flag = 0
+  set vreg_value = "1.2"
+else
+  meas dc vreg_hold find v(vreg) when i(VHOLD)=0 cross=last
+  set vreg_value = "$&vreg_hold"
+end
+alter VHOLD dc = $vreg_value
+op
+let ishare_ua = $share_value * 1e6
+echo ishare_ua = $&ishare_ua
+let leak_ua = ($load_value - $share_value) * 1e6
+echo unit_leak_ua = $&leak_ua
 let vin_op = v(vin)
 let vreg_op = v(vreg)
 let out_op = v(ota_out)
 let drop_in = v(xbuffer.source_in) - v(xbuffer.tail)
 let drop_bal = v(xbuffer.source_bal) - v(xbuffer.tail)
-* unequal degeneration: OBAL side 7.5 kOhm, IN side 1 kOhm (0.8 um of the same strip)
-let leg = (drop_bal / 7.5) / (drop_in / 1.05 + drop_bal / 7.5)
-* full share about 3 mA
-let demand = $share_value / 3e-3
-let headroom = min(out_op, vin_op - out_op)
 echo vreg_op_v = $&vreg_op
 echo ota_out_v = $&out_op
+
+* ACTIVITY
+* The point counts (else pm_deg = 0) only if all three hold:
+* 1. the share meets the load with VREG between 1.1 and 1.3 V (above);
+* 2. OTA OUT is at least 100 mV from VSS and from VIN, so the OTA is not clipped;
+* 3. the buffer's OBAL-side leg carries at least 0.1 x ishare / 3 mA of the transconductor's
+*    tail. A linear transconductor would carry ishare / full share (about 3 mA) of it, so a
+*    leg under a tenth of that means the share sits at its floor (minimum share and mirror
+*    bleed) and no longer follows OUT. The leg is read from the two degeneration drops, with
+*    RB / RA = 2.81 (res_high_po W 0.35, L 4 and 0.8: 4.94 and 1.76 kOhm at tt, one layer,
+*    so the ratio holds over corners).
+let leg = (drop_bal / 2.81) / (drop_in + drop_bal / 2.81)
+let demand = $share_value / 3e-3
+let headroom = min(out_op, vin_op - out_op)
 echo leg_fraction = $&leg
-let active = 1
+let active = $found_flag
 if headroom lt 0.1
   echo OTA OUT within 100 mV of a rail: the loop is not active here
   let active = 0
 end
-* A linear buffer carries ishare / full share of its tail on the OBAL side (1.3% at 40 uA),
-* so the leg is held to a tenth of that: at zero it has fallen to its minimum share.
 if leg lt 0.1 * demand
   echo transconductor OBAL leg under a tenth of its share of the tail: minimum share reached
   let active = 0
