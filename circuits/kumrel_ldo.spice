@@ -14,7 +14,8 @@ XPASSA VIN vg VREG kumrel_passa
 XCLKBUF VIN VSS CLK clk_int kumrel_clkbuf
 XLO VIN VSS clk_int t114 VREG lo lo_b kumrel_comparator
 XMID VIN VSS clk_int t120 VREG mid mid_b kumrel_comparator
-XHI VIN VSS clk_int VREG t122 hi hi_b kumrel_comparator
+* HI bounds the static error, so it gets the fine cell
+XHI VIN VSS clk_int VREG t122 hi hi_b kumrel_comparator_fine
 * Controller clock pin: gate latch and hold counter, about 5 fF
 XCKPIN VSS clk_int VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
