@@ -44,7 +44,9 @@ XUNIT15 vin 0 0 vreg kumrel_unit
 XUNIT16 vin 0 0 vreg kumrel_unit
 
 *---- Save ----
-* VG diode current: a device probe, valid while the buffer is simulated from its schematic
+* VG diode current: a device probe on the buffer's XMD. It names a schematic device, so it
+* only works while kumrel_buffer is simulated from its schematic; once the buffer has a
+* layout its devices are renumbered and the deck must read the current another way.
 .save v(vin) v(vreg) @m.xbuffer.xmd.msky130_fd_pr__pfet_01v8[id]
 
 .control
