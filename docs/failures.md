@@ -57,3 +57,22 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   whatever the tone's start, so a run that began its tone 1.5 periods before the end read 15 mV on
   VIN instead of 20 mV and still printed a figure. Its pytest case caught it: the tool now requires
   the same tone amplitude in every period of the window.
+
+## Analog loop, second cut
+
+- **Slow start-up.** `t_start_ns` was 1147 at tt against 1000. The VG diode was not the slow part:
+  the buffer's NMOS mirror node decayed as 1/t in weak inversion and the 1:12 mirror copied that
+  onto VG. A 0.1 uA sink from VBN on the mirror node turns the mirror off once the fold current
+  falls below it; start-up is now 233 to 552 ns.
+- **Band out of the OTA's reach at ff_hot.** OUT has only 0.17 to 0.33 V above OBAL there, and the
+  share needed about 0.25 V to fall to 40 uA. The buffer's pair became 2:1 (IN side wider) and the
+  OTA's mirror 6:5, which centres VREG at 40 uA of share within 1.198 to 1.204 V at every corner.
+- **Wide buffer input device.** A 64 um IN-side device, to sharpen the turn-off, loaded the OTA's
+  output and cut the phase margin to 35 degrees; it went back to 4 um.
+- **Mixed lengths in the buffer's pair.** An L 0.15 / L 0.25 pair moved the turn-off by 0.17 V
+  between corners. The pair now differs in fingers only.
+- **Second operating point in the loop bench.** A free operating point landed at VREG 1.91 V
+  (ff_hot, 40 uA) or 0.49 V (ss_cold, high shares). The bench now finds its operating point under
+  a 1 GH hold swept from 1.1 to 1.3 V.
+- **Higher OTA gain.** Mirror L 0.25 narrowed the analog band to about 20 mV but cut the phase
+  margin to 32 to 39 degrees and broke ss_cold at 1.62 V; it was not kept.
