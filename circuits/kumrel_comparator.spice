@@ -1,27 +1,37 @@
-* kumrel_comparator: StrongARM latch and NAND SR latch, Q high when INP is above INN
+* kumrel_comparator: StrongARM latch and NAND SR latch, Q high when INP is above INN; LO's and MID's cell
 .subckt kumrel_comparator VIN VSS CLK INP INN Q QB
 
+* DELAYED TAIL CLOCK
+* The tail turns on two gate delays after CLK, once the precharge PMOS are off. With one clock the
+* precharge devices still fed XP and XN while the pair pulled, and their Vth mismatch (0.075 um2
+* each) raised sigma(Vos) of an 8 um2 pair from 2.5 to 3.5 mV. Minimum inverters: light on CLK
+XMDP1 CLKB CLK VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDN1 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP2 CLKD CLKB VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN2 CLKD CLKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * TAIL
-* 3 um for CLK rise to Q near 0.8 ns at ss_hot with 10 mV
-XMT TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* 3 um for CLK rise to Q under 1 ns at ss_hot with 10 mV
+XMT TAIL CLKD VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 
 * INPUT PAIR
-* lvt for headroom at 1.14 V common mode and ss_cold. 8 um2 each: 2.7 mV of sigma(Vos) from
-* the pair (5.5 mV um a device). The channel charge of this pair, taken and returned at every
-* cycle, is most of the supply current and of the taps' kickback.
-XMINP XP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.8 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
-XMINN XN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.8 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+* Standard Vth: Avt 3.4 mV um against 5.5 for lvt, less channel charge, and headroom enough at
+* 1.14 V and ss_cold. 3.2 um2 each: 2.7 mV of sigma(Vos) from the pair, for LO's 5 mV. W/L 20
+* for a low overdrive and for speed. Its channel charge, about 18 fC a side, is the kickback
+* on T114 and T120.
+XMINP XP INP TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=0.4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMINN XN INN TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=0.4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * CROSS-COUPLED PAIRS
-* DP falls when INP wins. NMOS L 0.3 and W 4: 0.35 of their Vth mismatch reaches the input
-* (1.5 mV); longer L slows regeneration and raises that share. PMOS mismatch hardly reaches it.
-XMLNP DP DN XP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMLNN DN DP XN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* DP falls when INP wins. NMOS L 0.3: longer L slows regeneration and gave hysteresis. W 3 to
+* stay under 30 uA (its channel charge is paid every cycle)
+XMLNP DP DN XP VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+XMLNN DN DP XN VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 XMLPP DP DN VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XMLPN DN DP VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * PRECHARGE
-* All four internal nodes to VIN while CLK is low, so no decision is remembered.
+* All four internal nodes to VIN while CLK is low, so no decision is remembered
 XMPDP DP CLK VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPDN DN CLK VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPXP XP CLK VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

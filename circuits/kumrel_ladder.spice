@@ -81,14 +81,15 @@ XRDT VREF VREF VSS sky130_fd_pr__res_high_po W=1.41 L=4.69
 XRDB VSS VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.69
 
 * TAP CAPACITORS
-* nfet_01v8 gate capacitance, about 30 pF a tap (3600 um2). The taps sit at 1.14 to 1.22 V, so
-* the channel is in strong inversion and the capacitance is near Cox. Each comparator input
-* takes its channel charge (about 30 fC) from the tap at every evaluation and returns it at
-* precharge; the string (6 kOhm) is far too slow to help, so the tap capacitance alone sets
-* the ripple.
-XC122 VSS T122 VSS VSS sky130_fd_pr__nfet_01v8 W=300 L=12 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
-XC120 VSS T120 VSS VSS sky130_fd_pr__nfet_01v8 W=300 L=12 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
-XC114 VSS T114 VSS VSS sky130_fd_pr__nfet_01v8 W=300 L=12 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
+* nfet_01v8 gate capacitance near Cox (the taps at 1.14 to 1.22 V hold the channel in strong
+* inversion), about 8.3 fF/um2. Each comparator input takes its channel charge from its tap at
+* every evaluation and returns it at precharge; the string is far too slow to help, so the tap
+* capacitance alone sets the ripple. T122 feeds HI's fine pair (8 um2, about 45 fC): 60 pF.
+* T120 and T114 feed the coarse pairs (3.2 um2): 40 pF. Settling through the string 250 to
+* 370 ns.
+XC122 VSS T122 VSS VSS sky130_fd_pr__nfet_01v8 W=600 L=12 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+XC120 VSS T120 VSS VSS sky130_fd_pr__nfet_01v8 W=400 L=12 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+XC114 VSS T114 VSS VSS sky130_fd_pr__nfet_01v8 W=400 L=12 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 
 * FILTERED T120
 * About 50 kOhm and 2 pF: 100 ns, so MID's kickback at 200 MHz reaches the OTA's reference

@@ -1,4 +1,4 @@
-* kumrel_comparator delay, supply current and offset at 200 MHz
+* kumrel_comparator and kumrel_comparator_fine delay, supply current and offset at 200 MHz
 
 *---- Parameters ----
 .param vcm = 1.14
@@ -6,9 +6,11 @@
 .param rsource = 1k
 
 *---- Force ----
-* Supply through the rail's resistance
+* Supply through the rail's resistance, one source a cell
 VVIN vin_s 0 {vdd}
 RVIN vin_s vin 1
+VVINF vinf_s 0 {vdd}
+RVINF vinf_s vinf 1
 
 * 200 MHz clock, 50 ps edges, rising at 2.5 ns + k x 5 ns
 VCLK clk_s 0 PULSE(0 {vdd} 2.5n 50p 50p 2.45n {period})
@@ -23,16 +25,21 @@ BINP inp_s 0 V = {vcm} + 0.5*v(vd)
 BINN inn_s 0 V = {vcm} - 0.5*v(vd)
 RINP inp_s inp {rsource}
 RINN inn_s inn {rsource}
+RINPF inp_s inpf {rsource}
+RINNF inn_s innf {rsource}
 
 *---- DUT ----
 XDUT vin 0 clk inp inn q qb kumrel_comparator
+XFINE vinf 0 clk inpf innf qf qbf kumrel_comparator_fine
 
 * Output load: the controller's adc_bridge (no load, switching at VIN/2) and 5 fF of wire
 XCQ q 0 sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
 XCQB qb 0 sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
+XCQF qf 0 sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
+XCQBF qbf 0 sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
 
 *---- Save ----
-.save v(vin_s) v(clk) v(q) v(qb) v(vd) i(VVIN)
+.save v(vin_s) v(clk) v(q) v(qf) v(vd) i(VVIN) i(VVINF)
 
 .control
 set labels = ( 1140 1220 )
@@ -64,6 +71,24 @@ foreach cm 1.14 1.22
   meas tran vdflip find v(vd) at=$&tsample
   let vos_mv = vdflip * 1e3 - 0.25
   echo vos_$labels[$n]_mv = $&vos_mv
+
+  * Fine cell, the same figures
+  meas tran ftrise trig v(clk) val=$vh td=15n rise=1 targ v(qf) val=$vh td=15n rise=1
+  meas tran ftfall trig v(clk) val=$vh td=20n rise=1 targ v(qf) val=$vh td=20n fall=1
+  let ftrise_ps = ftrise * 1e12
+  let ftfall_ps = ftfall * 1e12
+  echo fine_delay_rise_$labels[$n]_ps = $&ftrise_ps
+  echo fine_delay_fall_$labels[$n]_ps = $&ftfall_ps
+
+  meas tran fihold avg i(VVINF) from=37.5n to=77.5n
+  let fivin_ua = -fihold * 1e6
+  echo fine_ivin_$labels[$n]_ua = $&fivin_ua
+
+  meas tran ftflip when v(qf)=$vh rise=1 td=85n
+  let ftsample = 2.5e-9 + floor((ftflip - 2.5e-9) / 5e-9) * 5e-9
+  meas tran fvdflip find v(vd) at=$&ftsample
+  let fvos_mv = fvdflip * 1e3 - 0.25
+  echo fine_vos_$labels[$n]_mv = $&fvos_mv
 
   let nn = $n + 1
   set n = "$&nn"

@@ -27,7 +27,7 @@ XDUT vref 0 t122 t120 t114 t120f kumrel_ladder
 XCLK vin 0 clk_in clk kumrel_clkbuf
 XLO vin 0 clk t114 vreg lo lob kumrel_comparator
 XMID vin 0 clk t120 vreg mid midb kumrel_comparator
-XHI vin 0 clk vreg t122 hi hib kumrel_comparator
+XHI vin 0 clk vreg t122 hi hib kumrel_comparator_fine
 
 * Loads: controller clock pin and comparator outputs (about 5 fF each), OTA input gate on T120F
 XCCTRL clk 0 sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
@@ -47,12 +47,13 @@ set k = 1
 foreach vr 1.2 1.14 1.22
   alterparam vvreg = $vr
   reset
-  tran 5p 402n
+  * 1.2 us: three times the slowest tap settling (370 ns at T114), so the start has died out
+  tran 5p 1202n
   let vhalf = v(vin)[0] / 2
   set vh = "$&vhalf"
 
   * Last sampling instant (CLK at the comparators) and the decision window after it
-  meas tran tsample when v(clk)=$vh rise=1 td=395n
+  meas tran tsample when v(clk)=$vh rise=1 td=1195n
   let tend = tsample + 300p
   let tperiod = tsample - 5n
   let tfour = tsample - 20n
