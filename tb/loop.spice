@@ -159,8 +159,16 @@ let phase = 180/pi*cph(loop_gain)
 meas ac gain_low find gain at=100
 meas ac ugb when gain=0 fall=1
 meas ac phase_ugb find phase when gain=0 fall=1
+meas ac phase_low find phase at=100
 let pm = 180 + phase_ugb
 if $active_flag = 0
+  let pm = 0
+end
+* The held operating point would hide a loop of the wrong sign: its gain then starts near
+* 180 degrees, and 180 plus the phase at crossover is no margin at all.
+let phase_low_size = abs(phase_low)
+if phase_low_size gt 30
+  echo loop gain phase at 100 Hz is not near 0 degrees: the feedback is not negative
   let pm = 0
 end
 echo pm_deg = $&pm

@@ -76,3 +76,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   a 1 GH hold swept from 1.1 to 1.3 V.
 - **Higher OTA gain.** Mirror L 0.25 narrowed the analog band to about 20 mV but cut the phase
   margin to 32 to 39 degrees and broke ss_cold at 1.62 V; it was not kept.
+- **Loop bench blind to the loop's sign.** With the OTA's inputs exchanged (the planted fault),
+  the bench's held operating point still sat at 1.198 V and it printed a phase margin of 232
+  degrees, 180 plus the phase at crossover. The bench now also requires the loop gain's phase at
+  100 Hz to lie within 30 degrees of zero, and prints 0 otherwise.
