@@ -80,3 +80,23 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   the bench's held operating point still sat at 1.198 V and it printed a phase margin of 232
   degrees, 180 plus the phase at crossover. The bench now also requires the loop gain's phase at
   100 Hz to lie within 30 degrees of zero, and prints 0 otherwise.
+
+## Comparators and ladder
+
+- **Offset towards the last decision.** The SR latch's NAND inputs sat directly on the StrongARM's
+  output nodes, whose capacitance depends on the held state; that gave 12 mV of offset towards the
+  last decision. Two inverters a side now stand between the StrongARM and the latch.
+- **Hysteresis with a long latch NMOS.** At L = 0.5 both output nodes fell far before regenerating,
+  both inverters tripped, and the held state decided the race. The first inverter now trips low and
+  the latch NMOS is L = 0.3.
+- **Offset from a small latch.** A minimum latch NMOS passed about a third of its mismatch to the
+  input: sigma(Vos) 7.5 mV at first, 3.9 to 4.1 mV with an 8 um2 pair and a W = 4 latch NMOS.
+- **lvt input pair.** Its matching constant is 1.6 times that of nfet_01v8; the pair moved to
+  nfet_01v8 (3.47 mV instead of 4.12 mV at the same size, with headroom to spare at 1.14 V).
+- **Precharge overlapping the tail.** The precharge PMOS on the pair's drains still conducted when
+  the tail turned on, and their Vth mismatch became offset. The tail is now clocked two inverters
+  after CLK: 2.52 mV at 8 um2, and 2.34 mV for the fine cell that HI uses.
+- **Kickback on the taps.** The pair's channel charge, about 30 fC a cycle, gave 0.9 to 1.0 mV of
+  ripple on 30 pF taps. T122 now carries 60 pF and T120 and T114 40 pF: 0.22 to 0.40 mV.
+- **Ladder bench too short.** A 402 ns run is about one time constant of a 40 pF tap and mixed the
+  start-up into the shift and ripple figures; the bench now holds each VREG level 1.2 us.
