@@ -1,7 +1,8 @@
 // Unit controller of the KUMREL digital loop: a gated-clock bidirectional thermometer register.
 
 module kumrel_ctrl #(
-  parameter int K = 8  // SAT hold count
+  parameter int K    = 8,  // SAT hold count
+  parameter int SHED = 3   // edges per shed while HI holds
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -13,10 +14,11 @@ module kumrel_ctrl #(
 );
 
   localparam int COUNT_WIDTH = (K > 1) ? $clog2(K) : 1;
+  localparam int SHED_WIDTH  = (SHED > 1) ? $clog2(SHED) : 1;
 
   // SAT HOLD
   logic [COUNT_WIDTH-1:0] count;
-  logic                   shed_hold;  // a shed was made on the last edge
+  logic [SHED_WIDTH-1:0]  shed_wait;  // edges since the last shed, while HI holds
   logic                   sat_mid;
   logic                   sat_step;
 
@@ -30,7 +32,7 @@ module kumrel_ctrl #(
   logic enable_latched;
   logic gated_clk;
 
-  assign enable = lo | hi | sat_mid | (count != '0) | shed_hold;
+  assign enable = lo | hi | sat_mid | (count != '0) | (shed_wait != '0);
 
   always_latch begin
     if (!rst_n)
@@ -43,32 +45,32 @@ module kumrel_ctrl #(
 
   // REGISTER
   // Any step restarts the SAT count, so the analog loop settles for K cycles after each move.
-  // HI sheds on every other edge: VREG falls back through 1.22 V a few cycles after the units
-  // already match the load, and shedding at the full rate then undershoots into a second LO burst.
+  // HI sheds on every third edge: VREG falls back through 1.22 V a few cycles after the units
+  // already match the load, and shedding faster undershoots into a second LO burst.
   always_ff @(negedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       en        <= '0;
       count     <= '0;
-      shed_hold <= 1'b0;
+      shed_wait <= '0;
     end else if (lo) begin
       en        <= {en[14:0], 1'b1};
       count     <= '0;
-      shed_hold <= 1'b0;
+      shed_wait <= '0;
     end else if (hi) begin
-      if (!shed_hold)
+      if (shed_wait == '0)
         en      <= {1'b0, en[15:1]};
       count     <= '0;
-      shed_hold <= ~shed_hold;
+      shed_wait <= (shed_wait == SHED_WIDTH'(SHED - 1)) ? '0 : shed_wait + 1'b1;
     end else if (sat_step) begin
       en        <= {en[14:0], 1'b1};
       count     <= '0;
-      shed_hold <= 1'b0;
+      shed_wait <= '0;
     end else if (sat_mid) begin
       count     <= count + 1'b1;
-      shed_hold <= 1'b0;
+      shed_wait <= '0;
     end else begin
       count     <= '0;
-      shed_hold <= 1'b0;
+      shed_wait <= '0;
     end
   end
 

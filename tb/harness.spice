@@ -12,9 +12,10 @@
 .csparam vlogic = {vdd}
 
 *---- Force ----
-* Reference and bias as delivered on chip: 1.3 V through 1 kohm, 10 uA from their own supply
+* Reference and bias as delivered on chip: 1.3 V through 10 ohm (a buffered reference; the ladder
+* draws 15 uA), 10 uA from their own supply
 VREF vref_src 0 {vref}
-RREF vref_src vref 1k
+RREF vref_src vref 10
 VBIAS vbias 0 {vdd}
 IBIAS vbias ibias {ibias}
 * 200 MHz clock, 50 ps edges, 50 ohm driver

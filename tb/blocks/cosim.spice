@@ -14,7 +14,7 @@ VRST rst_n 0 PWL(0 0 21n 0 21.1n {vdd})
 * Comparator latches change 0.5 ns after CLK rise
 * lo burst over five falling edges (35 to 55 ns)
 VLO lo 0 PWL(0 0 33n 0 33.1n {vdd} 58n {vdd} 58.1n 0)
-* hi burst over three falling edges (85 to 95 ns): sheds on the first and the third
+* hi burst over three falling edges (85 to 95 ns): sheds on the first only (one shed in three edges)
 VHI hi 0 PWL(0 0 83n 0 83.1n {vdd} 98n {vdd} 98.1n 0)
 * mid with the lo burst, then with SAT over ten falling edges (110 to 155 ns)
 VMID mid 0 PWL(0 0 33n 0 33.1n {vdd} 58n {vdd} 58.1n 0 108n 0 108.1n {vdd} 158n {vdd} 158.1n 0)

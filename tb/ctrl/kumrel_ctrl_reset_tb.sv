@@ -5,6 +5,7 @@
 module kumrel_ctrl_reset_tb;
 
   localparam int K = 8;
+  localparam int SHED = 3;
   localparam real PERIOD = 5.0;
   localparam int STDERR = 32'h8000_0002;
 
@@ -31,7 +32,7 @@ module kumrel_ctrl_reset_tb;
   int gated_falls = 0;
   int expected_units = 0;
   int expected_count = 0;
-  bit expected_hold = 0;
+  int expected_wait = 0;
   bit clock_running = 0;
 
   always @(negedge dut.gated_clk) gated_falls++;
@@ -84,21 +85,21 @@ module kumrel_ctrl_reset_tb;
     if (lo) begin
       if (expected_units < 16) expected_units++;
       expected_count = 0;
-      expected_hold = 0;
+      expected_wait = 0;
     end else if (hi) begin
-      if (!expected_hold && expected_units > 0) expected_units--;
+      if (expected_wait == 0 && expected_units > 0) expected_units--;
       expected_count = 0;
-      expected_hold = !expected_hold;
+      expected_wait = (expected_wait + 1) % SHED;
     end else if (sat && mid) begin
       expected_count++;
-      expected_hold = 0;
+      expected_wait = 0;
       if (expected_count == K) begin
         if (expected_units < 16) expected_units++;
         expected_count = 0;
       end
     end else begin
       expected_count = 0;
-      expected_hold = 0;
+      expected_wait = 0;
     end
     #0.4;
     expect_state(where);
@@ -167,14 +168,15 @@ module kumrel_ctrl_reset_tb;
     // LO burst adds, HI burst sheds
     repeat_cycle(5, 1, 1, 0, 0, "lo burst");
     check(expected_units == 5, "lo burst adds five units");
-    repeat_cycle(5, 0, 0, 1, 0, "hi burst");
-    check(expected_units == 2, "hi burst sheds three units in five cycles");
+    repeat_cycle(7, 0, 0, 1, 0, "hi burst");
+    check(expected_units == 2, "hi burst sheds three units in seven cycles");
 
-    // A HI burst of even length leaves a shed pending; the zone must clear it
+    // A HI burst that ends between sheds leaves a count; the zone must clear it
+    cycle(0, 0, 0, 0, "zone between hi bursts");
     repeat_cycle(2, 0, 0, 1, 0, "short hi burst");
     check(expected_units == 1, "short hi burst sheds one unit");
     repeat_cycle(3, 0, 0, 0, 0, "zone after short hi");
-    check(dut.shed_hold === 1'b0, "shed hold cleared in the zone");
+    check(dut.shed_wait === '0, "shed count cleared in the zone");
     cycle(0, 0, 1, 0, "hi after zone");
     check(expected_units == 0, "first hi after the zone sheds");
     repeat_cycle(2, 1, 1, 0, 0, "lo back to two");
@@ -211,7 +213,7 @@ module kumrel_ctrl_reset_tb;
     // Both ends saturate
     repeat_cycle(12, 1, 1, 0, 0, "lo to full");
     check(en === 16'hffff, "sixteen units at most");
-    repeat_cycle(40, 0, 0, 1, 0, "hi to empty");
+    repeat_cycle(16 * SHED, 0, 0, 1, 0, "hi to empty");
     check(en === 16'h0000, "no units at least");
 
     // Random comparator and SAT states

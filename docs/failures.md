@@ -28,6 +28,13 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Controller and its build
 
+- **Recovery after the step (R5).** With one shed on every HI edge, VREG fell back through
+  1.22 V several cycles after the units already matched the load: at ss_cold, 1.62 V, 10 units
+  were shed to 4 where 6 were needed, VREG dipped below 1.14 V a second time and recovery took
+  172 ns against 150 ns. Shedding on every other edge gave 63 ns there but still 105 ns and four
+  zone exits at ff_cold, 1.98 V; the register now sheds on every third edge while HI holds, which
+  gives 31 to 51 ns at ff_cold. Adding stays at one unit a cycle, since the droop depends on it.
+
 - **vlnggen output name.** vlnggen names its library after a `.v` source only, so a `.sv` build came
   out as `build/.so`, and it exits 0 when Verilator fails. The Makefile builds in `build/vlnggen`,
   checks that the library exists and renames it.
@@ -48,6 +55,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   `OPENBLAS_NUM_THREADS=1`.
 
 ## Benches
+
+- **Reference through 1 kohm.** The harness first fed VREF through 1 kohm; the ladder's 15 uA
+  dropped 15 mV there, so every tap sat 1.15% low and VREG regulated near 1.185 V, with static
+  errors up to 34 mV at tt in the first whole run. The reference now comes through 10 ohm, as from
+  a buffered on-chip reference.
 
 - **Bench parameters.** signoff requires a swept parameter to appear as `{phase}` in the deck; the
   droop deck first used `phase` only inside a larger expression and was refused.
