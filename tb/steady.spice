@@ -4,17 +4,21 @@
 .include $ROOT/tb/harness.spice
 
 *---- Parameters ----
-* Each load is held 1.3 us: 0.3 us to settle, then the last 1 us is watched
+* Each load is held 1.3 us, 0.3 us to settle and the last 1 us watched. A load reached from
+* above gets 1 us to settle: units a little in excess lift VREG towards their triode balance
+* with a time constant near 100 ns, and when that balance lies close to HI's trip point the last
+* shed can come several time constants after the ramp.
 .param thold = 1.3u
+.param tabove = 2u
 .param t1 = {trst + thold}
 .param t2 = {t1 + 0.3u}
 .param t3 = {t2 + thold}
 .param t4 = {t3 + 0.6u}
 .param t5 = {t4 + thold}
 .param t6 = {t5 + 0.6u}
-.param t7 = {t6 + thold}
+.param t7 = {t6 + tabove}
 .param t8 = {t7 + 0.3u}
-.param tstop = {t8 + thold}
+.param tstop = {t8 + tabove}
 .csparam tstop = {tstop}
 
 *---- Force ----

@@ -112,3 +112,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   ripple on 30 pF taps. T122 now carries 60 pF and T120 and T114 40 pF: 0.22 to 0.40 mV.
 - **Ladder bench too short.** A 402 ns run is about one time constant of a 40 pF tap and mixed the
   start-up into the shift and ripple figures; the bench now holds each VREG level 1.2 us.
+- **A shed inside the watch window.** In the first whole run, ss_cold with the first mismatch
+  sample shed its last unit at 2 mA 330 ns after the ramp down from 10 mA, inside the 1 us watch
+  window (one shift, 34 mV of ripple). Three units there carry 2 mA at about 1.216 V, so VREG crept
+  up to HI's trip point with a time constant near 100 ns. Loads reached from above now get 1 us to
+  settle before the watch.
