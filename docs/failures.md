@@ -117,3 +117,15 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   window (one shift, 34 mV of ripple). Three units there carry 2 mA at about 1.216 V, so VREG crept
   up to HI's trip point with a time constant near 100 ns. Loads reached from above now get 1 us to
   settle before the watch.
+
+## Whole circuit
+
+- **SAT and HI limit cycle at ff_cold (open).** In the first whole CI run, ff_cold with mismatch
+  samples 2 and 3 made 20 shifts in 1 us at 10 mA. With five units the analog share sits near 54%
+  of full, above SAT's trip point there (61 to 72% of a full share of 2.05 to 2.61 mA), so SAT adds a
+  sixth unit; one unit is 1.75 mA, more than the share it relieves, so the units are in excess, VREG
+  climbs through 1.22 V and HI sheds the unit again, every 100 ns. Raising SAT's replica ratio to
+  40:3 lifted the ff_cold trip to 71 to 81% but pushed the ss_cold trip to 91%, where the loop only
+  reaches 91 to 94% of the full share, so it was not kept. The fix needs SAT referred to a unit's
+  current, or a gate-low rail that caps the units at the strong corners (design review R4); both
+  rows stay in `signoff/pending`.
