@@ -19,7 +19,7 @@ XMT5 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.
 XMT6 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
-* lvt, W*L = 10 um2 each for sigma(Vos) under 2 mV with the load
+* lvt, W*L = 10 um2 each; with the mirror, sigma(Vos) is 4.5 mV at tt, over the 2 mV budget
 XMINN OUT INN tail VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMINP mirror_gate INP tail VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 

@@ -1,32 +1,12 @@
 import os
-import subprocess
-import sys
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TOOL = os.path.join(ROOT, "tools", "droop.py")
-CASES = os.path.join(ROOT, "tests", "cases")
+from tool_runs import CASES, figures, refused, run_tool
 
 
 def run(*arguments, environment=None):
-    return subprocess.run([sys.executable, TOOL, *arguments], capture_output=True, text=True,
-                          env=environment)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
-
-
-def refused(result, words):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert words in result.stderr
+    return run_tool("droop.py", *arguments, environment=environment)
 
 
 # FIGURES

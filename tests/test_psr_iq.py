@@ -1,28 +1,12 @@
 import os
-import subprocess
-import sys
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
+from tool_runs import CASES, figures, refused, run_tool
 
 
 def run(tool, *arguments, environment=None):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "tools", tool), *arguments],
-                          capture_output=True, text=True, env=environment)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in result.stdout.splitlines())}
-
-
-def refused(result, words):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert words in result.stderr
+    return run_tool(tool, *arguments, environment=environment)
 
 
 # SUPPLY REJECTION

@@ -1,33 +1,14 @@
 import os
-import subprocess
-import sys
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TOOL = os.path.join(ROOT, "tools", "steady.py")
-CASES = os.path.join(ROOT, "tests", "cases")
+from tool_runs import CASES, figures, refused, run_tool
+
 LOADS = "0.1e-3,2e-3,10e-3,2e-3,0.1e-3"
 
 
 def run(name, loads=LOADS):
-    return subprocess.run([sys.executable, TOOL, os.path.join(CASES, name), "--loads", loads],
-                          capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
-
-
-def refused(result, words):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert words in result.stderr
+    return run_tool("steady.py", os.path.join(CASES, name), "--loads", loads)
 
 
 # WORST OVER THE WINDOWS
