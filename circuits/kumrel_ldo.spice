@@ -16,7 +16,7 @@ XLO VIN VSS clk_int t114 VREG lo lo_b kumrel_comparator
 XMID VIN VSS clk_int t120 VREG mid mid_b kumrel_comparator
 * HI bounds the static error, so it gets the fine cell
 XHI VIN VSS clk_int VREG t122 hi hi_b kumrel_comparator_fine
-* Controller clock pin: gate latch and hold counter, about 5 fF
+* Controller clock pin: the gate latch and the clock gate, 3.5 fF in the typical Liberty, taken as 5 fF
 XCKPIN VSS clk_int VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CONTROLLER
