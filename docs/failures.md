@@ -20,8 +20,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   L = 0.3.
 - **No turn-off room at ff_hot.** The buffer's pair needs about 0.4 V above its half-share point to
   reach the minimum share, and OTA OUT has about 0.3 V above OBAL there. Unequal degeneration moves
-  the half-share point 50 mV below OBAL; the 40 uA loop point at ff_hot is still not reached
-  (listed in `signoff/pending`).
+  the half-share point 50 mV below OBAL. That still left the 40 uA loop point at ff_hot
+  inactive; the second cut below reached it.
 - **Deck mistakes.** A second `op` in `.control` starts a new plot and drops the vectors made
   before it, and `>` in `.control` is a redirect. Values now pass through `set` variables, and
   comparisons use `gt` and `lt`.
@@ -112,11 +112,6 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   ripple on 30 pF taps. T122 now carries 60 pF and T120 and T114 40 pF: 0.22 to 0.40 mV.
 - **Ladder bench too short.** A 402 ns run is about one time constant of a 40 pF tap and mixed the
   start-up into the shift and ripple figures; the bench now holds each VREG level 1.2 us.
-- **A shed inside the watch window.** In the first whole run, ss_cold with the first mismatch
-  sample shed its last unit at 2 mA 330 ns after the ramp down from 10 mA, inside the 1 us watch
-  window (one shift, 34 mV of ripple). Three units there carry 2 mA at about 1.216 V, so VREG crept
-  up to HI's trip point with a time constant near 100 ns. Loads reached from above now get 1 us to
-  settle before the watch.
 
 ## Whole circuit
 
@@ -129,3 +124,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   reaches 91 to 94% of the full share, so it was not kept. The fix needs SAT referred to a unit's
   current, or a gate-low rail that caps the units at the strong corners (design review R4); both
   rows stay in `signoff/pending`.
+- **A shed inside the watch window.** In the first whole run, ss_cold with the first mismatch
+  sample shed its last unit at 2 mA 330 ns after the ramp down from 10 mA, inside the 1 us watch
+  window (one shift, 34 mV of ripple). Three units there carry 2 mA at about 1.216 V, so VREG crept
+  up to HI's trip point with a time constant near 100 ns. Loads reached from above now get 1 us to
+  settle before the watch.
