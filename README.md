@@ -44,23 +44,6 @@ register on the falling edge: LO adds a unit, HI sheds one in every three edges,
 share above about 85% of its full share) with MID adds one after 8 cycles. Its clock is gated off
 while VREG stays in the dead zone.
 
-## Blocks
-
-| Block | File | What it is |
-|---|---|---|
-| OTA | `circuits/kumrel_ota.spice` | lvt NMOS pair with a PMOS mirror load, 30 uA tail mirrored from IBIAS; OBAL is the mirror's diode node, lifted 0.22 V by 15 kohm |
-| Shunt buffer | `circuits/kumrel_buffer.spice` | degenerated lvt pair on a 15 uA tail from VBN, compares OTA OUT with OBAL; a PMOS fold and a 1:13 NMOS mirror pull the share from VG's diode; 0.1 uA sinks from VBN keep VG and the mirror biased at zero demand; a quarter-size replica gives SAT |
-| Analog power device | `circuits/kumrel_passa.spice` | pfet W 192 L 0.3, 16 times the buffer's diode |
-| Ladder | `circuits/kumrel_ladder.spice` | 65 res_high_po segments of 20 mV from VREF with end dummies, 60 pF on T122, 40 pF on T120 and T114, T120F through 50 kohm into 2 pF |
-| Comparators | `circuits/kumrel_comparator.spice`, `circuits/kumrel_comparator_fine.spice` | StrongARM on an nfet_01v8 pair with a delayed tail clock, two inverters a side and a NAND SR latch; 3.2 um2 pair for LO and MID, 8 um2 for HI |
-| Power unit | `circuits/kumrel_unit.spice` | pfet W 11 L 0.15 from VIN to VREG, driven by an inverter from VIN |
-| Clock buffer | `circuits/kumrel_clkbuf.spice` | two inverters from the bench clock to the comparators and the controller |
-| Controller | `rtl/kumrel_ctrl.sv` | gated-clock thermometer register, in ngspice through `d_cosim` and Verilator |
-
-Every MOS carries its junction areas and perimeters, estimated wire loads are marked as such, and
-no ideal source, switch, delay or amplifier sits in or between the blocks; the bridges of the
-co-simulated controller are the only XSPICE parts, with their delays set.
-
 ## Results
 
 Every figure comes from transistor-level ngspice on the schematics (no block is drawn yet), from
@@ -168,6 +151,23 @@ make test       # what CI runs: the controller build, the measurement tests and 
 `.ci/run` installs what it needs, runs `make test`, then prints `signoff/pending` and its own run
 time. While designing, one bench runs at one corner with
 `signoff sim signoff/kumrel.toml BENCH --corner tt`.
+
+## Blocks
+
+| Block | File | What it is |
+|---|---|---|
+| OTA | `circuits/kumrel_ota.spice` | lvt NMOS pair with a PMOS mirror load, 30 uA tail mirrored from IBIAS; OBAL is the mirror's diode node, lifted 0.22 V by 15 kohm |
+| Shunt buffer | `circuits/kumrel_buffer.spice` | degenerated lvt pair on a 15 uA tail from VBN, compares OTA OUT with OBAL; a PMOS fold and a 1:13 NMOS mirror pull the share from VG's diode; 0.1 uA sinks from VBN keep VG and the mirror biased at zero demand; a quarter-size replica gives SAT |
+| Analog power device | `circuits/kumrel_passa.spice` | pfet W 192 L 0.3, 16 times the buffer's diode |
+| Ladder | `circuits/kumrel_ladder.spice` | 65 res_high_po segments of 20 mV from VREF with end dummies, 60 pF on T122, 40 pF on T120 and T114, T120F through 50 kohm into 2 pF |
+| Comparators | `circuits/kumrel_comparator.spice`, `circuits/kumrel_comparator_fine.spice` | StrongARM on an nfet_01v8 pair with a delayed tail clock, two inverters a side and a NAND SR latch; 3.2 um2 pair for LO and MID, 8 um2 for HI |
+| Power unit | `circuits/kumrel_unit.spice` | pfet W 11 L 0.15 from VIN to VREG, driven by an inverter from VIN |
+| Clock buffer | `circuits/kumrel_clkbuf.spice` | two inverters from the bench clock to the comparators and the controller |
+| Controller | `rtl/kumrel_ctrl.sv` | gated-clock thermometer register, in ngspice through `d_cosim` and Verilator |
+
+Every MOS carries its junction areas and perimeters, estimated wire loads are marked as such, and
+no ideal source, switch, delay or amplifier sits in or between the blocks; the bridges of the
+co-simulated controller are the only XSPICE parts, with their delays set.
 
 ## Files
 
