@@ -2,11 +2,10 @@
 
 import argparse
 import re
-import sys
 
 import numpy as np
 
-from waveform import report
+from waveform import fail, report
 
 # The clock edge at the controller's pin, from the clock buffer's bench (about 100 ps)
 CLOCK_TRANSITION_NS = 0.1
@@ -111,8 +110,7 @@ def main():
             liberty = handle.read()
         figures = estimate(netlist, liberty, arguments.clock, arguments.frequency, arguments.volts)
     except (OSError, LibertyError, AttributeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+        fail(str(error))
     report(figures)
 
 
