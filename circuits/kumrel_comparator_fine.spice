@@ -2,9 +2,8 @@
 .subckt kumrel_comparator_fine VIN VSS CLK INP INN Q QB
 
 * DELAYED TAIL CLOCK
-* The tail turns on two gate delays after CLK, once the precharge PMOS are off. With one clock the
-* precharge devices still fed XP and XN while the pair pulled, and their Vth mismatch (0.075 um2
-* each) raised sigma(Vos) from 2.5 to 3.5 mV. Minimum inverters: light on CLK
+* The tail turns on two gate delays after CLK, once the precharge PMOS are off, so their Vth
+* mismatch (0.075 um2 each) never reaches the pair's drains. Minimum inverters: light on CLK
 XMDP1 CLKB CLK VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDN1 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDP2 CLKD CLKB VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,7 +22,8 @@ XMINP XP INP TAIL VSS sky130_fd_pr__nfet_01v8 W=20 L=0.4 nf=8 ad=2.9 as=3.625 pd
 XMINN XN INN TAIL VSS sky130_fd_pr__nfet_01v8 W=20 L=0.4 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
 
 * CROSS-COUPLED PAIRS
-* DP falls when INP wins. NMOS L 0.3 and W 4: longer L slows regeneration and gave hysteresis
+* DP falls when INP wins. NMOS L 0.3 for fast regeneration with no hysteresis; W 4 so the
+* latch passes less of its own mismatch to the input
 XMLNP DP DN XP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMLNN DN DP XN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMLPP DP DN VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
@@ -37,10 +37,9 @@ XMPXP XP CLK VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145
 XMPXN XN CLK VIN VIN sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OUTPUT BUFFERS
-* Two inverters a side. A NAND input on DP or DN loads it by a channel that is on or off with
-* the held state, which gave 12 mV of offset towards the last decision. The first inverter
-* trips low (strong NMOS), so the common-mode fall of DP and DN before regeneration never sets
-* and resets the latch together.
+* Two inverters a side, so DP and DN see the same load whatever the latch holds. The first
+* inverter trips low (strong NMOS), so the common-mode fall of DP and DN before regeneration
+* never sets and resets the latch together.
 XMIP1 SP DP VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIN1 SP DP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XMIP2 SPB SP VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

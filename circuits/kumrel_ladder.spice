@@ -94,7 +94,7 @@ XC114 VSS T114 VSS VSS sky130_fd_pr__nfet_01v8 W=400 L=12 nf=40 ad=58 as=60.9 pd
 * FILTERED T120
 * About 50 kOhm and 2 pF: 100 ns, so MID's kickback at 200 MHz reaches the OTA's reference
 * attenuated by 30 dB or more. No DC current (OTA gate), so no DC drop.
-XRF T120 T120F VSS sky130_fd_pr__res_high_po W=0.35 L=50
+XRF T120 T120F VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50
 XCF VSS T120F VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=12 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 .ends

@@ -7,7 +7,7 @@ XLADDER VREF VSS t122 t120 t114 t120f kumrel_ladder
 * ANALOG LOOP
 * OTA on the filtered 1.20 V tap so MID's kickback stays off its reference
 XOTA VIN VSS VREG t120f ota_out obal IBIAS vbn kumrel_ota
-XBUFFER VIN VSS ota_out obal vg vbn sat kumrel_buffer
+XBUFFER VIN VSS ota_out obal vg vbn sat VREG kumrel_buffer
 XPASSA VIN vg VREG kumrel_passa
 
 * CLOCK AND COMPARATORS
@@ -50,11 +50,37 @@ XU14 VIN VSS en14 VREG kumrel_unit
 XU15 VIN VSS en15 VREG kumrel_unit
 
 * WIRE LOAD ESTIMATES
-* Clock spine to the comparators and controller, and the comparator outputs to the controller
-CW_CLK clk_int VSS 15f
-CW_LO lo VSS 5f
-CW_MID mid VSS 5f
-CW_HI hi VSS 5f
-CW_SAT sat VSS 5f
+XWIRES ota_out obal vg vbn t122 t120 t114 t120f clk_int lo mid hi sat VSS kumrel_wires
+
+.ends
+
+* kumrel_wires: estimated wire loads of the nets between blocks, kept when the blocks are drawn
+* (the top level is not). The loop and start-up benches, which wire the analog blocks
+* themselves, load the same nets with it.
+.subckt kumrel_wires OUT OBAL VG VBN T122 T120 T114 T120F CLK LO MID HI SAT VSS
+
+* ANALOG LOOP
+* About 40 um of met1 or met2 between OTA and buffer, 0.12 fF/um with fringe
+CW_OUT OUT VSS 5f
+CW_OBAL OBAL VSS 5f
+* The buffer's diode to PASSA's gate rail, 2 um wide over PASSA's 22 um
+CW_VG VG VSS 20f
+* Bias line from the OTA's diode to the buffer's tails
+CW_VBN VBN VSS 10f
+
+* TAPS
+* Ladder to the comparator inputs and the OTA, next to 40 to 60 pF of tap capacitance
+CW_T122 T122 VSS 10f
+CW_T120 T120 VSS 10f
+CW_T114 T114 VSS 10f
+CW_T120F T120F VSS 5f
+
+* CLOCK AND FLAGS
+* Clock spine to the comparators and controller, and the flags to the controller
+CW_CLK CLK VSS 15f
+CW_LO LO VSS 5f
+CW_MID MID VSS 5f
+CW_HI HI VSS 5f
+CW_SAT SAT VSS 5f
 
 .ends

@@ -7,10 +7,11 @@
 XMB1 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Gate filter, 20 kOhm: keeps the bench source's edges off the buffer's tails
-XRB IBIAS VBN VSS sky130_fd_pr__res_high_po W=0.35 L=21
+XRB IBIAS VBN VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=21
 
 * TAIL
-* Six units, 30 uA
+* Six units, 30 uA: the output pole scales with the pair's gm at a given gain, but the
+* quiescent row has no room for more
 XMT1 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -19,20 +20,33 @@ XMT5 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.
 XMT6 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
-* lvt, W*L = 10 um2 each; with the mirror, sigma(Vos) is 4.5 mV at tt, over the 2 mV budget
-XMINN OUT INN tail VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMINP mirror_gate INP tail VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* nfet_01v8, 20 um2 each: its matching constant is 1.6 times better than lvt's, and its
+* higher VGS leaves the pair about 0.14 V of VDS at ss_cold, VIN 1.62 V. Four fingers a side,
+* for a cross-quad.
+XMINN OUT INN tail VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMINP mirror_gate INP tail VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * MIRROR LOAD
-* L 0.18: short for a low VSG (about 0.95 V at ss_cold), long enough for 23 to 26 dB.
-* The diode closes through 15 kOhm, so its drain (OBAL, the balanced output level) sits
-* 0.22 V above its gate: at ss_cold, VIN 1.62 V, the buffer's pair then keeps about 0.15 V
-* for its tail and OUT 0.35 V of swing below balance.
-XMPD OBAL mirror_gate VIN VIN sky130_fd_pr__pfet_01v8 W=25 L=0.18 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-* Output side 6:5: OUT sits at OBAL with VREG about 12 mV under T120F, which puts the
-* band's minimum-share end (40 uA) at 1.198 to 1.204 V, under HI's worst-case trip
-XMPO OUT mirror_gate VIN VIN sky130_fd_pr__pfet_01v8 W=30 L=0.18 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* L 0.25: the longest that keeps the pair out of triode at ss_cold; sigma(Vos) 2.2 mV with the
+* pair (ota bench, tt, 12 samples). The diode closes through 15 kOhm, so its drain sits 0.3 V
+* above its gate and OUT's balanced level matches OBAL below.
+XMPD balance mirror_gate VIN VIN sky130_fd_pr__pfet_01v8 W=25 L=0.25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+* Output side 7:5: OUT balances with VREG below T120F, which puts the band's minimum-share
+* end at 1.203 to 1.212 V over corners, under HI's trip point
+XMPO OUT mirror_gate VIN VIN sky130_fd_pr__pfet_01v8 W=35 L=0.25 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XRL balance mirror_gate VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.8
 
-XRL OBAL mirror_gate VSS sky130_fd_pr__res_high_po W=0.35 L=15.8
+* GAIN
+* About 100 kOhm from OUT to the diode's drain sets the gain near 21 dB and the output pole near
+* 155 MHz at tt; the devices' own output resistance would give about 31 dB and a 40 MHz pole
+XRG OUT balance VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100
+
+* BALANCED LEVEL
+* OBAL is a replica of one diode finger on half a bias unit (2.5 uA): the level OUT
+* takes at balance, tracking VIN, process and temperature, but fixed against the pair's
+* imbalance, so the share falls monotonically as VREG rises whatever the pair's state.
+XMPR OBAL replica_gate VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRR OBAL replica_gate VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=140
+XMRS replica_gate VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends

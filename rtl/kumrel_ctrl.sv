@@ -9,12 +9,27 @@ module kumrel_ctrl #(
   input  logic        lo,   // VREG < 1.14 V
   input  logic        mid,  // VREG < 1.20 V
   input  logic        hi,   // VREG > 1.22 V
-  input  logic        sat,  // analog share near full, asynchronous
+  input  logic        sat,  // analog share above one unit's current, asynchronous
   output logic [15:0] en    // en[0] turns on first
 );
 
   localparam int COUNT_WIDTH = (K > 1) ? $clog2(K) : 1;
   localparam int SHED_WIDTH  = (SHED > 1) ? $clog2(SHED) : 1;
+
+  // SAT SYNCHRONISER
+  // SAT is the one input not made by a clocked comparator: two flip-flops on the free clock's
+  // rising edge, so neither the gate latch nor the register samples it while it moves.
+  logic [1:0] sat_sync;
+  logic       sat_synced;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      sat_sync <= '0;
+    else
+      sat_sync <= {sat_sync[0], sat};
+  end
+
+  assign sat_synced = sat_sync[1];
 
   // SAT HOLD
   logic [COUNT_WIDTH-1:0] count;
@@ -22,7 +37,7 @@ module kumrel_ctrl #(
   logic                   sat_mid;
   logic                   sat_step;
 
-  assign sat_mid  = sat & mid;
+  assign sat_mid  = sat_synced & mid;
   assign sat_step = sat_mid & (count == COUNT_WIDTH'(K - 1));
 
   // CLOCK GATE

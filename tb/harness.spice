@@ -1,17 +1,21 @@
 * Whole-circuit harness shared by the KUMREL benches: reference, bias, clock, reset, decoupling,
 * the LDO and its start. The deck brings VIN (node vin), the load (on node vreg) and the analyses.
 
-*---- Include ----
+* INCLUDE
 .include $ROOT/circuits/kumrel_ldo.spice
 .include $ROOT/tb/decap.spice
 
-*---- Parameters ----
+* OPTIONS
+* KLU: a third less CPU at equal figures; no deck on this harness runs .noise, which KLU breaks
+.options klu
+
+* PARAMETERS
 .param tclk = 5n
 .param trst = 20n
 * Logic high of the controller's bridges, to count units from their enables
 .csparam vlogic = {vdd}
 
-*---- Force ----
+* FORCE
 * Reference and bias as delivered on chip: 1.3 V through 10 ohm (a buffered reference; the ladder
 * draws 15 uA), 10 uA from their own supply
 VREF vref_src 0 {vref}
@@ -26,15 +30,15 @@ VRST rst_src 0 PWL(0 0 {trst} 0 {trst+1n} {vdd})
 RRST rst_src rst_n 1k
 XDECAP vreg 0 bench_decap
 
-*---- DUT ----
+* DUT
 XDUT vin 0 vreg vref ibias clk rst_n kumrel_ldo
 
-*---- Start ----
+* START
 * Latches start decided (no decision pending), VREG at target
 .nodeset v(xdut.lo)=0 v(xdut.lo_b)={vdd} v(xdut.mid)=0 v(xdut.mid_b)={vdd}
 + v(xdut.hi)=0 v(xdut.hi_b)={vdd} v(vreg)=1.2
 
-*---- Save ----
+* SAVE
 .save v(vreg) v(vin) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5)
 + v(xdut.en6) v(xdut.en7) v(xdut.en8) v(xdut.en9) v(xdut.en10) v(xdut.en11) v(xdut.en12)
 + v(xdut.en13) v(xdut.en14) v(xdut.en15)

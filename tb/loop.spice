@@ -1,9 +1,11 @@
 * KUMREL analog loop gain: units off (reset), load on the analog share, Tian probe at OTA INP
 
-*---- Include ----
+* INCLUDE
 .include $ROOT/tb/decap.spice
+* The top level, for its wire loads between blocks
+.include $ROOT/circuits/kumrel_ldo.spice
 
-*---- Parameters ----
+* PARAMETERS
 .param ishare = 40e-6
 * atfull = 1: ishare is ignored and the loop runs at 95% of the corner's full share
 .param atfull = 0
@@ -14,7 +16,7 @@
 .param rsupply = 0.2
 .param rref = 100
 
-*---- Force ----
+* FORCE
 * supply, reference and bias from the bench
 VSUPPLY supply 0 {vdd}
 RSUPPLY supply vin {rsupply}
@@ -35,12 +37,14 @@ LHOLD hold vreg 1e9
 VPROBE vreg inp dc 0 ac 0
 IPROBE 0 vreg dc 0 ac 0
 
-*---- DUT ----
+* DUT
 XLADDER vref 0 t122 t120 t114 t120f kumrel_ladder
 XOTA vin 0 inp t120f ota_out obal ibias vbn kumrel_ota
-XBUFFER vin 0 ota_out obal vg vbn sat kumrel_buffer
+XBUFFER vin 0 ota_out obal vg vbn sat vreg kumrel_buffer
 XPASSA vin_passa vg vreg kumrel_passa
 XDECAP vreg 0 bench_decap
+* Wire loads of the top level on the analog nets and taps (no clock or flags here)
+XWIRES ota_out obal vg vbn t122 t120 t114 t120f 0 0 0 0 0 0 kumrel_wires
 * 16 power units, off while the controller is in reset
 XUNIT1 vin 0 0 vreg_units kumrel_unit
 XUNIT2 vin 0 0 vreg_units kumrel_unit
@@ -60,7 +64,7 @@ XUNIT15 vin 0 0 vreg_units kumrel_unit
 XUNIT16 vin 0 0 vreg_units kumrel_unit
 .nodeset v(vreg)=1.2 v(inp)=1.2
 
-*---- Save ----
+* SAVE
 .save i(VUNITS) i(VPASSA) i(VHOLD) v(vreg) v(inp) v(vin) v(ota_out) i(VPROBE) v(xbuffer.tail) v(xbuffer.source_in) v(xbuffer.source_bal)
 
 .control

@@ -1,9 +1,9 @@
 * KUMREL quiescent current at 0.1 mA, comparators clocked, register gated
 
-*---- Include ----
+* INCLUDE
 .include $ROOT/tb/harness.spice
 
-*---- Parameters ----
+* PARAMETERS
 * 40 clock cycles watched after 480 ns of settling
 .param twatch = {40*tclk}
 .param tfrom = 500n
@@ -11,17 +11,17 @@
 .csparam tstop = {tstop}
 .csparam tfrom = {tfrom}
 
-*---- Force ----
+* FORCE
 VIN vin_src 0 {vdd}
 RIN vin_src vin 0.05
 VSENSE vreg vload 0
 ILOAD vload 0 0.1m
 
-*---- Save ----
+* SAVE
 .save i(vin) i(vsense) i(vref) i(vbias)
 
 .control
-tran 50p $&tstop
+tran 50p $&tstop 0 250p
 let nunits = (v(xdut.en0) + v(xdut.en1) + v(xdut.en2) + v(xdut.en3) + v(xdut.en4) + v(xdut.en5) + v(xdut.en6) + v(xdut.en7) + v(xdut.en8) + v(xdut.en9) + v(xdut.en10) + v(xdut.en11) + v(xdut.en12) + v(xdut.en13) + v(xdut.en14) + v(xdut.en15)) / vlogic
 meas tran ivin avg i(vin) from=$&tfrom to=$&tstop
 meas tran iload avg i(vsense) from=$&tfrom to=$&tstop

@@ -1,11 +1,11 @@
 * kumrel_unit current table: VREG 1.2 and 1.14 V, VIN at the corner, 1.62 and 1.98 V
 
-*---- Force ----
+* FORCE
 VIN vin 0 {vdd}
 VEN en 0 {vdd}
 VREG vreg 0 1.2
 
-*---- DUT ----
+* DUT
 XDUT vin 0 en vreg kumrel_unit
 
 .control

@@ -1,11 +1,11 @@
-* kumrel_buffer shares: full and minimum share, SAT trip, own current at 0.1 mA, band of the loop
+* kumrel_buffer shares: full and minimum share, SAT trip against a unit, own current at 0.1 mA, band of the loop
 
-*---- Parameters ----
+* PARAMETERS
 .param rsupply = 0.2
 .param rdrive = 1k
 .param rref = 100
 
-*---- Force ----
+* FORCE
 VSUPPLY supply 0 {vdd}
 RSUPPLY supply vin {rsupply}
 * separate feeds so the buffer's own current reads alone
@@ -18,6 +18,8 @@ VINPUT input 0 1.2
 VDRIVE drive 0 1.2
 RDRIVE drive in {rdrive}
 VREG vreg 0 1.2
+* One power unit at VREG 1.2 V, for the unit current that SAT is referred to
+VUNIT vreg_unit 0 1.2
 
 * CLOSED LOOP
 * A second copy with the OTA on VREG against T120F; VREG forced and swept, so the share
@@ -28,72 +30,80 @@ IBIASLOOP supply ibias_loop {ibias}
 VLOOP vin vin_loop 0
 VFORCE vreg_loop 0 1.2
 
-*---- DUT ----
+* DUT
 XOTA vin 0 input input ota_out obal ibias vbn kumrel_ota
-XBUFFER vin_buffer 0 in obal vg vbn sat kumrel_buffer
+XBUFFER vin_buffer 0 in obal vg vbn sat vreg kumrel_buffer
 XPASSA vin_passa vg vreg kumrel_passa
+XUNIT vin 0 vin vreg_unit kumrel_unit
 
 XLADDER vref 0 t122 t120 t114 t120f kumrel_ladder
 XOTALOOP vin 0 vreg_loop t120f out_loop obal_loop ibias_loop vbn_loop kumrel_ota
-XBUFFERLOOP vin 0 out_loop obal_loop vg_loop vbn_loop sat_loop kumrel_buffer
+XBUFFERLOOP vin 0 out_loop obal_loop vg_loop vbn_loop sat_loop vreg_loop kumrel_buffer
 XPASSALOOP vin_loop vg_loop vreg_loop kumrel_passa
 
-*---- Save ----
-.save i(VREG) i(VPASSA) i(VBUFFER) v(obal) v(in) v(sat) v(vin) i(VLOOP) v(vreg_loop)
+* SAVE
+.save i(VUNIT) i(VREG) i(VPASSA) i(VBUFFER) v(obal) v(in) v(sat) v(vin) i(VLOOP) v(vreg_loop)
 
 .control
-* DRIVEN: IN swept with VREG at 1.2 V
+* DRIVEN: IN swept down from VIN with VREG at 1.2 V, so the share rises through SAT's trip
 op
 let obal_op = v(obal)
 let vin_op = v(vin)
+let iu = i(VUNIT)
 let start = obal_op - 0.5
 set start_value = "$&start"
 set stop_value = "$&vin_op"
+set iu_value = "$&iu"
 echo obal_v = $&obal_op
-dc VDRIVE $start_value $stop_value 2m
+dc VDRIVE $stop_value $start_value -2m
 let share = i(VREG)
 let buffer = i(VBUFFER)
 meas dc full_share max share
 meas dc min_share min share
-let fraction = share / full_share
 let sat_level = v(vin) / 2
 let sat_rel = v(sat) - sat_level
-meas dc sat_trip find fraction when sat_rel=0 cross=1
+* SAT's last rise: the replica's start can give a short pulse where it turns on
+meas dc sat_trip find share when sat_rel=0 rise=last
 meas dc supply_01ma find buffer when share=100e-6 cross=1
+let iu_ma = $iu_value * 1e3
 let full_ma = full_share * 1e3
 let min_ua = min_share * 1e6
-let trip_pct = sat_trip * 100
+let trip_ma = sat_trip * 1e3
+let trip_units = sat_trip / $iu_value
 let iq_ua = supply_01ma * 1e6
+echo iu_ma = $&iu_ma
 echo full_share_ma = $&full_ma
 echo min_share_ua = $&min_ua
-echo sat_trip_pct = $&trip_pct
+echo sat_trip_ma = $&trip_ma
+echo sat_trip_units = $&trip_units
 echo supply_at_01ma_ua = $&iq_ua
 set full_value = "$&full_share"
+set min_value = "$&min_share"
+set trip_value = "$&sat_trip"
 
 * CLOSED LOOP: VREG swept, share read from PASSA's feed
 dc VFORCE 1.14 1.25 0.2m
 let share_loop = i(VLOOP)
-let full95 = 0.95 * $full_value
 let loop_top = vecmax(share_loop)
 let loop_bottom = vecmin(share_loop)
 * VREG 1.14 V is below the zone: the loop's share there is the most the OTA can pull
 let loop_full_ma = loop_top * 1e3
 echo loop_full_share_ma = $&loop_full_ma
 let v40 = 0
-let v95 = 0
 if loop_bottom lt 40e-6
   meas dc vreg_40 find v(vreg_loop) when share_loop=40e-6 cross=last
   let v40 = vreg_40
 else
   echo minimum share above 40 uA in the loop: no 40 uA point
 end
-if loop_top gt full95
-  meas dc vreg_95 find v(vreg_loop) when share_loop=full95 cross=last
-  let v95 = vreg_95
-else
-  echo the loop does not reach 95% of the full share above 1.14 V
-end
 echo vreg_40ua_v = $&v40
-echo vreg_full95_v = $&v95
+
+* NO CHATTERING (C1)
+* A SAT add must leave the analog path sourcing: trip above 1.1 x (unit + minimum share).
+* SAT must fire before the path saturates: the loop's full share above 1.1 x the trip.
+let trip_margin = $trip_value / (1.1 * ($iu_value + $min_value))
+let full_margin = loop_top / (1.1 * $trip_value)
+echo c1_trip_margin = $&trip_margin
+echo c1_full_margin = $&full_margin
 .endc
 .end

@@ -1,10 +1,10 @@
 * kumrel_clkbuf delay, edges and VIN current at 200 MHz with its three comparators
 
-*---- Parameters ----
+* PARAMETERS
 .param period = 5n
 .param rsource = 200
 
-*---- Force ----
+* FORCE
 * Buffer and comparators on separate sources, so the buffer's own current is measured
 VVIN vin 0 {vdd}
 VVINC vinc 0 {vdd}
@@ -23,7 +23,7 @@ RT120 t120_s t120 5k
 RT114 t114_s t114 5k
 RVREG vreg_s vreg 10
 
-*---- DUT ----
+* DUT
 XDUT vin 0 clk_in clk kumrel_clkbuf
 
 * Load: three comparators as in the top, and the controller's clock pin (about 5 fF)
@@ -35,7 +35,7 @@ XCLO lo 0 sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
 XCMID mid 0 sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
 XCHI hi 0 sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
 
-*---- Save ----
+* SAVE
 .save v(vin) v(clk_in) v(clk) i(VVIN)
 
 .control

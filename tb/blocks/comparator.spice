@@ -1,11 +1,11 @@
 * kumrel_comparator and kumrel_comparator_fine delay, supply current and offset at 200 MHz
 
-*---- Parameters ----
+* PARAMETERS
 .param vcm = 1.14
 .param period = 5n
 .param rsource = 1k
 
-*---- Force ----
+* FORCE
 * Supply through the rail's resistance, one source a cell
 VVIN vin_s 0 {vdd}
 RVIN vin_s vin 1
@@ -28,7 +28,7 @@ RINN inn_s inn {rsource}
 RINPF inp_s inpf {rsource}
 RINNF inn_s innf {rsource}
 
-*---- DUT ----
+* DUT
 XDUT vin 0 clk inp inn q qb kumrel_comparator
 XFINE vinf 0 clk inpf innf qf qbf kumrel_comparator_fine
 
@@ -38,7 +38,7 @@ XCQB qb 0 sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
 XCQF qf 0 sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
 XCQBF qbf 0 sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
 
-*---- Save ----
+* SAVE
 .save v(vin_s) v(clk) v(q) v(qf) v(vd) i(VVIN) i(VVINF)
 
 .control

@@ -1,12 +1,12 @@
 * KUMREL controller in d_cosim with its bridges: lo, hi and SAT steps
 
-*---- Parameters ----
+* PARAMETERS
 .param vdd = 1.8
 .param tclk = 5n
 .param tedge = 50p
 .csparam vdd = {vdd}
 
-*---- Force ----
+* FORCE
 * 200 MHz clock, first rise at 2.5 ns
 VCLK clk_ctrl 0 PULSE(0 {vdd} 2.5n {tedge} {tedge} {tclk/2-tedge} {tclk})
 * Reset released at 21 ns, away from a clock edge
@@ -21,7 +21,7 @@ VMID mid 0 PWL(0 0 33n 0 33.1n {vdd} 58n {vdd} 58.1n 0 108n 0 108.1n {vdd} 158n 
 * SAT from 108 ns to the end; mid drops at 158 ns
 VSAT sat 0 PWL(0 0 108n 0 108.1n {vdd})
 
-*---- DUT ----
+* DUT
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 * The 1 ns output delay stands for the clock-to-gate path until the flow times it
@@ -32,7 +32,7 @@ ACTRL [clk_d rst_n_d lo_d mid_d hi_d sat_d]
 ACTRL_OUT [en15_d en14_d en13_d en12_d en11_d en10_d en9_d en8_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d]
 + [en15 en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2 en1 en0] ctrl_out
 
-*---- Save ----
+* SAVE
 .save v(clk_ctrl) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9)
 + v(en10) v(en11) v(en12) v(en13) v(en14) v(en15)
 

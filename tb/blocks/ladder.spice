@@ -1,11 +1,11 @@
 * kumrel_ladder tap error and kickback with the three comparators clocked at 200 MHz
 
-*---- Parameters ----
+* PARAMETERS
 .param period = 5n
 .param rclock = 200
 .param vvreg = 1.2
 
-*---- Force ----
+* FORCE
 * Reference and supply from the bench
 VVREF vref_s 0 {vref}
 RVREF vref_s vref 10
@@ -20,7 +20,7 @@ RCLK clk_s clk_in {rclock}
 VVREG vreg_s 0 {vvreg}
 RVREG vreg_s vreg 10
 
-*---- DUT ----
+* DUT
 XDUT vref 0 t122 t120 t114 t120f kumrel_ladder
 
 * Clock buffer and comparators as in the top
@@ -36,7 +36,7 @@ XCMID mid 0 sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
 XCHI hi 0 sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
 XCOTA t120f 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 
-*---- Save ----
+* SAVE
 .save v(vin) v(clk) v(t122) v(t120) v(t114) v(t120f) i(VVREF)
 
 .control

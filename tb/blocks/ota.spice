@@ -1,10 +1,10 @@
 * kumrel_ota: gain, output pole with the buffer as its load, current, input offset
 
-*---- Parameters ----
+* PARAMETERS
 .param rsupply = 0.2
 .param rinput = 1k
 
-*---- Force ----
+* FORCE
 VSUPPLY supply 0 {vdd}
 RSUPPLY supply vin {rsupply}
 VOTA vin vin_ota 0
@@ -16,13 +16,13 @@ VSIGNAL signal 0 1.2 ac 1
 RSIGNAL signal inp {rinput}
 VREG vreg 0 1.2
 
-*---- DUT ----
+* DUT
 XOTA vin_ota 0 inp inn ota_out obal ibias vbn kumrel_ota
 * next stage: the buffer and PASSA
-XBUFFER vin 0 ota_out obal vg vbn sat kumrel_buffer
+XBUFFER vin 0 ota_out obal vg vbn sat vreg kumrel_buffer
 XPASSA vin vg vreg kumrel_passa
 
-*---- Save ----
+* SAVE
 .save v(ota_out) v(obal) v(inp) i(VOTA)
 
 .control

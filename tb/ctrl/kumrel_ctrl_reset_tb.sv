@@ -6,6 +6,7 @@ module kumrel_ctrl_reset_tb;
 
   localparam int K = 8;
   localparam int SHED = 3;
+  localparam int SYNC = 2;  // flip-flops between SAT and the register
   localparam real PERIOD = 5.0;
   localparam int STDERR = 32'h8000_0002;
 
@@ -33,6 +34,7 @@ module kumrel_ctrl_reset_tb;
   int expected_units = 0;
   int expected_count = 0;
   int expected_wait = 0;
+  logic [SYNC-1:0] expected_sync = '0;  // SAT as the synchroniser holds it
   bit clock_running = 0;
 
   always @(negedge dut.gated_clk) gated_falls++;
@@ -72,10 +74,14 @@ module kumrel_ctrl_reset_tb;
     end
   endtask
 
-  // One clock cycle: comparator outputs change just after CLK rise, as the latches do.
+  // One clock cycle: comparator outputs change just after CLK rise, as the latches do. The
+  // synchroniser takes SAT as it stood before the edge.
   task automatic cycle(input logic lo_next, input logic mid_next, input logic hi_next,
                        input logic sat_next, input string where);
+    logic sat_seen;
     @(posedge clk);
+    expected_sync = {expected_sync[SYNC-2:0], sat};
+    sat_seen = expected_sync[SYNC-1];
     #0.4;
     lo  = lo_next;
     mid = mid_next;
@@ -90,7 +96,7 @@ module kumrel_ctrl_reset_tb;
       if (expected_wait == 0 && expected_units > 0) expected_units--;
       expected_count = 0;
       expected_wait = (expected_wait + 1) % SHED;
-    end else if (sat && mid) begin
+    end else if (sat_seen && mid) begin
       expected_count++;
       expected_wait = 0;
       if (expected_count == K) begin
@@ -102,6 +108,19 @@ module kumrel_ctrl_reset_tb;
       expected_wait = 0;
     end
     #0.4;
+    expect_state(where);
+  endtask
+
+  // A SAT pulse that rises after a CLK rise and falls before the next one: never sampled
+  task automatic short_sat_pulse(input string where);
+    @(posedge clk);
+    expected_sync = {expected_sync[SYNC-2:0], sat};
+    #0.4;
+    {lo, mid, hi} = 3'b010;
+    sat = 1'b1;
+    #(PERIOD - 1.0);
+    sat = 1'b0;
+    #0.2;
     expect_state(where);
   endtask
 
@@ -151,6 +170,7 @@ module kumrel_ctrl_reset_tb;
     rst_n = 1'b1;
     expected_units = 0;
     expected_count = 0;
+    expected_sync = '0;
     @(negedge clk);
     #0.4;
     expect_state("release");
@@ -190,11 +210,20 @@ module kumrel_ctrl_reset_tb;
     cycle(1, 1, 1, 0, "lo and hi");
     check(expected_units == 4, "lo takes priority over hi");
 
-    // SAT add after K cycles of sat and mid, then the count restarts
-    repeat_cycle(K - 1, 0, 1, 0, 1, "sat hold");
-    check(expected_units == 4, "no sat add before K cycles");
+    // SAT pulses shorter than a cycle, between rising edges: no count, no gated clock, no add
+    cycle(0, 1, 0, 0, "before short sat pulses");
+    falls_before = gated_falls;
+    repeat (K + SYNC + 2) short_sat_pulse("short sat pulse");
+    check(gated_falls == falls_before, "no gated clock fall from short sat pulses");
+    check(dut.count === '0, "short sat pulses leave no count");
+    check(expected_units == 4, "short sat pulses add nothing");
+
+    // SAT add after K cycles of synchronised sat and mid, SYNC edges after SAT rose
+    cycle(0, 1, 0, 1, "sat rises");
+    repeat_cycle(SYNC + K - 2, 0, 1, 0, 1, "sat hold");
+    check(expected_units == 4, "no sat add before SYNC + K cycles");
     cycle(0, 1, 0, 1, "sat hold");
-    check(expected_units == 5, "sat add at K cycles");
+    check(expected_units == 5, "sat add at SYNC + K cycles");
     repeat_cycle(K, 0, 1, 0, 1, "sat hold again");
     check(expected_units == 6, "second sat add after K more cycles");
 
@@ -209,6 +238,12 @@ module kumrel_ctrl_reset_tb;
     check(expected_units == 6, "broken hold adds nothing early");
     cycle(0, 1, 0, 1, "sat hold after break");
     check(expected_units == 7, "full hold after break adds");
+
+    // SAT falling: the synchroniser still holds it for SYNC edges
+    cycle(0, 1, 0, 0, "sat falls");
+    check(dut.sat_synced === 1'b1, "synchronised sat lags the fall");
+    repeat_cycle(SYNC, 0, 1, 0, 0, "sat low");
+    check(dut.sat_synced === 1'b0 && dut.count === '0, "sat gone after SYNC edges");
 
     // Both ends saturate
     repeat_cycle(12, 1, 1, 0, 0, "lo to full");
@@ -228,7 +263,8 @@ module kumrel_ctrl_reset_tb;
     #0.7;
     rst_n = 1'b0;
     #0.5;
-    check(en === 16'h0000 && dut.count === '0, "asynchronous reset clears units and count");
+    check(en === 16'h0000 && dut.count === '0 && dut.sat_sync === '0,
+          "asynchronous reset clears units, count and synchroniser");
     sample_outputs("second reset");
 
     $display("unknown_outputs = %0d", unknown_outputs);

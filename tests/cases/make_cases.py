@@ -80,7 +80,7 @@ def droop_cases():
                               "iload": load_step(time), "nunits": np.zeros_like(time)})
     write("droop_ringing.txt", {"time": time, "vreg": pwl(time, RINGING),
                                 "iload": load_step(time), "nunits": np.zeros_like(time)})
-    short = droop_time(stop=STEP + 1.0e-6)
+    short = droop_time(stop=STEP + 0.7e-6)
     write("droop_short.txt", {"time": short, "vreg": pwl(short, RECOVERING),
                               "iload": load_step(short), "nunits": np.zeros_like(short)})
     write("droop_no_iload.txt", {"time": time, "vreg": pwl(time, RECOVERING),

@@ -115,7 +115,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Whole circuit
 
-- **SAT and HI limit cycle at ff_cold (open).** In the first whole CI run, ff_cold with mismatch
+- **SAT and HI limit cycle at ff_cold (fixed by the third analog cut below).** In the first whole CI run, ff_cold with mismatch
   samples 2 and 3 made 20 shifts in 1 us at 10 mA. With five units the analog share sits near 54%
   of full, above SAT's trip point there (61 to 72% of a full share of 2.05 to 2.61 mA), so SAT adds a
   sixth unit; one unit is 1.75 mA, more than the share it relieves, so the units are in excess, VREG
@@ -129,3 +129,77 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   window (one shift, 34 mV of ripple). Three units there carry 2 mA at about 1.216 V, so VREG crept
   up to HI's trip point with a time constant near 100 ns. Loads reached from above now get 1 us to
   settle before the watch.
+
+## Analog loop, third cut: SAT against a unit, corners closed
+
+- **SAT referred to the full share.** The limit cycle above. SAT now compares a copy of the
+  share (one PASSA finger) with a one-finger slice of a power unit, whose drain a cascode holds
+  at VREG: the trip is 1.13 to 1.29 units over corners and both VIN ends (`buffer` bench).
+- **Replica held off by a floating cascode gate.** With the replica off, nothing held the
+  cascode's gate, which floated up; when the replica turned on MC stayed off, the trip node rose
+  on the share copy alone, and SAT added a unit at 0.7 mA of share at tt (20 shifts in the
+  `steady` window at 2 mA). A 0.1 uA sink keeps the gate biased at rest.
+- **Replica start slower than the SAT hold.** The replica's drain then kicked the cascode's
+  gate up through MC's gate capacitance, and the 0.1 uA took 110 ns to bring it back: SAT stood
+  high long enough to add. A 2.5 uA sink switched in with the replica clears it within about
+  10 ns, well under the synchroniser and the eight-cycle hold.
+- **Cascode headroom at cold.** The cascode's gate sits one pfet VSG under VREG: 0.04 to 0.06 V at
+  the cold corners, where the sink beneath it is in triode and the replica's drain rises to
+  1.23 to 1.27 V. The replica then reads low and the trip falls to 1.13 units at ss_cold against
+  1.29 at ff_hot. L 0.15 in the cascode and its diode gave headroom but a 90 mV spread of the
+  replica's drain from DIBL; L 0.3 was kept.
+- **NMOS mirror 1:16 for the full share.** It lowered the phase margin at 40 uA to 43.7 degrees at
+  tt (the mirror node's capacitance grows with the ratio). A fourth tail unit (20 uA) raises the
+  full share instead and leaves the low-share poles where they were.
+- **20 uA tail and the minimum share at ss_hot.** With the larger tail the OBAL leg still carried
+  about 1% of it at the top of OTA OUT, 49 uA of share, so the 40 uA loop point at ss_hot had no
+  operating point. The IN side went to four fingers (4:1).
+- **OBAL moving with the OTA's imbalance.** OBAL was the mirror diode's drain, 15 kOhm above its
+  gate: when VREG rose the pair unbalanced, the lift doubled and OBAL rose towards OUT, so the
+  share rose again above 1.21 V. The loop bench found a second operating point at 1.28 V (ss_hot,
+  40 uA). OBAL is now a replica of one diode finger on 2.5 uA, fixed against the imbalance.
+- **OTA offset.** 4.7 mV sigma (12 samples) with the lvt pair and the L 0.18 mirror: the pair gave
+  about 3.7 mV of it. The pair is now nfet_01v8, 20 um2 each, and the mirror L 0.25: 2.4 mV. A
+  longer mirror (L 0.5) put the pair in triode at ss_cold, VIN 1.62 V.
+- **OTA output pole.** The mirror's drain and overlap capacitance set the OTA's gain-bandwidth;
+  its own output resistance gave 31 dB and a 40 MHz pole. A 95 kOhm resistor from OUT to the
+  diode's drain sets the gain near 21 dB and the pole above 120 MHz. A 40 uA tail gave about
+  1.5 dB more gain at the same margin but put the quiescent current at 208.8 uA; the tail is
+  30 uA.
+- **Quiescent current.** 208.8 uA with the first third cut: the two synchroniser flip-flops add
+  9 uA to the controller's estimate (13.2 uA), the share copy drew 4 uA into the held-low trip
+  node at 0.1 mA, and the OTA had 40 uA. The copy got a drain switch and the OTA went back to
+  30 uA: 189.35 uA. An enable copy of W 0.6 tripped at 0.1 mA (the narrow device reads three
+  times its width ratio) and went back to W 1.5.
+- **Fold starved at ss_cold.** A W 2 fold PMOS left the OBAL-side device in triode at 1.5 mA of
+  share at ss_cold, VIN 1.62 V (no operating point in the loop bench). The fold is W 3.
+- **Tail boost with the replica.** Two more tail units switched in with SAT's enable raised the
+  share at 2.5 mA by 7 mV at ff_hot, but at a share near the enable's threshold the enable became
+  a high-gain path inside the loop (ss_cold, 150 uA: 222 kHz and 92 degrees, no loop to speak of).
+  Not kept.
+
+## Static error on a slow ramp at ff_hot (open)
+
+The `ramp` bench reaches 10 mA in 5 us. At ff_hot the analog share carries up to SAT's trip,
+2.5 mA (1.29 units of 1.95 mA), before a unit is added, and at that share VREG is 1.159 V:
+40.7 mV from 1.2 V against 36 (schematics, `signoff sim ... ramp --corner ff_hot`). The share is
+then 73% of the path's full share, where the degenerated pair compresses. Three changes were tried
+on the loop bench at 2.5 mA, ff_hot:
+1. NMOS mirror 1:15: VREG +6 mV, worst phase margin 55.8 degrees (ss_cold, 500 uA).
+2. Gain resistor 125 um (higher OTA gain): +3 mV, worst margin 54.6 degrees.
+3. Both: +8 mV, worst margin 50.1 degrees.
+Halving the pair's degeneration gave +2 mV and cost 6 degrees. None closes the 5 mV without
+taking the phase margin under its 55-degree aim, so none was kept; the row stays in
+`signoff/pending`.
+
+## CI time
+
+- **Step size.** The droop deck at tt, VIN 1.62 V, phase 0 took 97 s of CPU with `tran 50p` and
+  66 s with a TMAX of 250 ps and KLU: droop 111.35 and 111.27 mV, recovery 39.647 and 39.634 ns,
+  settling 89.137 and 89.146 ns. The steady deck at tt took 8 min 46 s and 6 min 3 s: static
+  error 10.678 and 10.677 mV, ripple 0.33232 and 0.33249 mV, no shift in either.
+- **Run lengths.** 1.6 us and 1.0 us after the droop step gave equal droop, recovery and settling
+  at tt, all four phases (settling within 0.001 ns); the droop tool's minimum went to 1.0 us. The
+  steady deck went from 9.72 to 8.72 us (0.4 us ramp down from 10 mA, 0.6 us to settle after a
+  load reached from above): static error 9.2105 mV, ripple 0.3334 mV and no shift in both at tt.
+  The supply-rejection tone starts at 0.5 us instead of 1 us: 20.94 against 20.90 dB at tt.
