@@ -1,8 +1,9 @@
+SHELL := /bin/bash
 BUILD := build
 SCRATCH := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/ctrl)
 RTL := rtl/kumrel_ctrl.sv rtl/kumrel_ctrl_cosim.sv
 
-.PHONY: rtl ctrl-syn ctrl-reset test-tools
+.PHONY: rtl ctrl-syn ctrl-reset test-tools layout
 
 # CONTROLLER FOR D_COSIM
 # vlnggen names its output after a .v source only, so a .sv build comes out as .so and is renamed.
@@ -34,9 +35,31 @@ ctrl-reset:
 	iverilog -g2012 -Wall -Wno-timescale -o $(SCRATCH)/ctrl_reset.vvp tb/ctrl/kumrel_ctrl_reset_tb.sv rtl/kumrel_ctrl.sv
 	vvp -n $(SCRATCH)/ctrl_reset.vvp
 
+# LAYOUT
+# One Magic script a drawn cell, each writing build/layout/CELL.mag from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS_DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/kumrel_*.tcl))
+
+layout: $(CELLS_DRAWN:%=$(BUILD)/layout/%.mag)
+
+$(BUILD)/layout/%.mag: layout/%.tcl
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 </dev/null \
+		|| { cat $(BUILD)/layout/$*.log; exit 1; }
+	test -f $@ || { cat $(BUILD)/layout/$*.log; exit 1; }
+
 # MEASUREMENT CODE
 test-tools:
 	OPENBLAS_NUM_THREADS=1 python3 -m pytest -q -p no:cacheprovider tests
+
+# CORNER CROSSINGS (outside CI)
+# Each block's shortest bench at the crossings the sign-off corners leave out; the table is
+# written to doc/crossings.md, misses too
+.PHONY: crossings
+crossings: rtl
+	signoff sim crossings/kumrel_crossings.toml unit ota buffer passa comparator ladder clkbuf loop startup \
+		--out $(BUILD)/crossings
+	python3 tools/crossings_table.py crossings/kumrel_crossings.toml $(BUILD)/crossings/spec/values.csv doc/crossings.md
 
 # WHOLE CIRCUIT
 # The main job: droop after the 0.2 to 5 mA step at tt, every clock phase, VIN 1.62 V
@@ -48,5 +71,11 @@ droop: rtl
 	signoff sim signoff/kumrel.toml droop --corner tt --at vdd=1.62
 
 # What CI runs
-test: rtl ctrl-syn test-tools
-	signoff run signoff/kumrel.toml
+# signoff run on every configuration in signoff/, the whole circuit first; the CPU time of the
+# runs is printed, since CI must stay within 200 core-minutes
+SIGNOFF_CONFIGS := signoff/kumrel.toml $(filter-out signoff/kumrel.toml %.limits.toml,$(wildcard signoff/*.toml))
+
+test: rtl ctrl-syn layout test-tools
+	@status=0; TIMEFORMAT='signoff CPU: %U s user, %S s system, %R s wall'; \
+	time { for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; }; \
+	exit $$status
