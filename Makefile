@@ -54,12 +54,13 @@ test-tools:
 
 # CORNER CROSSINGS (outside CI)
 # Each block's shortest bench at the crossings the sign-off corners leave out; the table is
-# written to doc/crossings.md, misses too
+# written to doc/crossings.md, misses too, and the target then fails if any row missed
 .PHONY: crossings
 crossings: rtl
 	signoff sim crossings/kumrel_crossings.toml unit ota buffer passa comparator ladder clkbuf loop startup \
-		--out $(BUILD)/crossings
-	python3 tools/crossings_table.py crossings/kumrel_crossings.toml $(BUILD)/crossings/spec/values.csv doc/crossings.md
+		--out $(BUILD)/crossings; status=$$?; \
+	python3 tools/crossings_table.py crossings/kumrel_crossings.toml $(BUILD)/crossings/spec/values.csv doc/crossings.md \
+		&& exit $$status
 
 # WHOLE CIRCUIT
 # The main job: droop after the 0.2 to 5 mA step at tt, every clock phase, VIN 1.62 V

@@ -11,9 +11,9 @@ XBUFFER VIN VSS ota_out obal vg vbn sat VREG kumrel_buffer
 XPASSA VIN vg VREG kumrel_passa
 
 * CLOCK AND COMPARATORS
-XCLKBUF VIN VSS CLK clk_int kumrel_clkbuf
+XCLKBUF VIN VSS CLK sat clk_int clk_mid kumrel_clkbuf
 XLO VIN VSS clk_int t114 VREG lo lo_b kumrel_comparator
-XMID VIN VSS clk_int t120 VREG mid mid_b kumrel_comparator
+XMID VIN VSS clk_mid t120 VREG mid mid_b kumrel_comparator
 * HI bounds the static error, so it gets the fine cell
 XHI VIN VSS clk_int VREG t122 hi hi_b kumrel_comparator_fine
 * Controller clock pin: the gate latch and the clock gate, 3.5 fF in the typical Liberty, taken as 5 fF
@@ -50,14 +50,14 @@ XU14 VIN VSS en14 VREG kumrel_unit
 XU15 VIN VSS en15 VREG kumrel_unit
 
 * WIRE LOAD ESTIMATES
-XWIRES ota_out obal vg vbn t122 t120 t114 t120f clk_int lo mid hi sat VSS kumrel_wires
+XWIRES ota_out obal vg vbn t122 t120 t114 t120f clk_int clk_mid lo mid hi sat VSS kumrel_wires
 
 .ends
 
 * kumrel_wires: estimated wire loads of the nets between blocks, kept when the blocks are drawn
 * (the top level is not). The loop and start-up benches, which wire the analog blocks
 * themselves, load the same nets with it.
-.subckt kumrel_wires OUT OBAL VG VBN T122 T120 T114 T120F CLK LO MID HI SAT VSS
+.subckt kumrel_wires OUT OBAL VG VBN T122 T120 T114 T120F CLK CLKM LO MID HI SAT VSS
 
 * ANALOG LOOP
 * About 40 um of met1 or met2 between OTA and buffer, 0.12 fF/um with fringe
@@ -78,6 +78,7 @@ CW_T120F T120F VSS 5f
 * CLOCK AND FLAGS
 * Clock spine to the comparators and controller, and the flags to the controller
 CW_CLK CLK VSS 15f
+CW_CLKM CLKM VSS 5f
 CW_LO LO VSS 5f
 CW_MID MID VSS 5f
 CW_HI HI VSS 5f

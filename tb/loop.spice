@@ -44,7 +44,7 @@ XBUFFER vin 0 ota_out obal vg vbn sat vreg kumrel_buffer
 XPASSA vin_passa vg vreg kumrel_passa
 XDECAP vreg 0 bench_decap
 * Wire loads of the top level on the analog nets and taps (no clock or flags here)
-XWIRES ota_out obal vg vbn t122 t120 t114 t120f 0 0 0 0 0 0 kumrel_wires
+XWIRES ota_out obal vg vbn t122 t120 t114 t120f 0 0 0 0 0 0 0 kumrel_wires
 * 16 power units, off while the controller is in reset
 XUNIT1 vin 0 0 vreg_units kumrel_unit
 XUNIT2 vin 0 0 vreg_units kumrel_unit

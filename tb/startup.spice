@@ -36,7 +36,7 @@ VPASSA vin vin_passa 0
 XPASSA vin_passa vg vreg kumrel_passa
 XDECAP vreg 0 bench_decap
 * Wire loads of the top level on the analog nets and taps (no clock or flags here)
-XWIRES ota_out obal vg vbn t122 t120 t114 t120f 0 0 0 0 0 0 kumrel_wires
+XWIRES ota_out obal vg vbn t122 t120 t114 t120f 0 0 0 0 0 0 0 kumrel_wires
 * 16 power units, off while the controller is in reset
 XUNIT1 vin 0 0 vreg kumrel_unit
 XUNIT2 vin 0 0 vreg kumrel_unit

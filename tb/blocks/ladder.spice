@@ -23,10 +23,11 @@ RVREG vreg_s vreg 10
 * DUT
 XDUT vref 0 t122 t120 t114 t120f kumrel_ladder
 
-* Clock buffer and comparators as in the top
-XCLK vin 0 clk_in clk kumrel_clkbuf
+* Clock buffer and comparators as in the top; SAT held high, so MID is clocked as at a high
+* load and its kickback on T120 is the worst case
+XCLK vin 0 clk_in vin clk clkmid kumrel_clkbuf
 XLO vin 0 clk t114 vreg lo lob kumrel_comparator
-XMID vin 0 clk t120 vreg mid midb kumrel_comparator
+XMID vin 0 clkmid t120 vreg mid midb kumrel_comparator
 XHI vin 0 clk vreg t122 hi hib kumrel_comparator_fine
 
 * Loads: controller clock pin and comparator outputs (about 5 fF each), OTA input gate on T120F

@@ -1,0 +1,145 @@
+Design review table
+===================
+
+Every finding of the plan's design review (R1 to R9), of the second review of the plan (S1 to
+S3, held in an issue) and of the second round on the plan (T1 to T5), with its failing case, its
+severity, the fix taken (or the reason for none), the test or run that covers it, and its state.
+"CI" is ``signoff run signoff/kumrel.toml`` as ``.ci/run`` runs it on the extracted core; its
+figures are those of the README's results table, which names the run. "Crossings" is
+``make crossings`` (``doc/crossings.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 24 22 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - Saturated analog path parks VREG between 1.14 and 1.2 V with the clock gated (ss_hot,
+       1.62 V, a load near 10 mA reached from below)
+     - High
+     - The buffer's SAT flag; the controller adds a unit when the synchronised SAT and MID have
+       held 8 cycles
+     - CI rows static_error, static_error_corners, ramp (project row: 0.1 to 10 mA in 5 us);
+       reset bench (SAT add after K cycles)
+     - Built. Static error met at every corner with mismatch. The ramp row misses at ff_hot
+       (listed in ``signoff/pending`` with its three recorded attempts). The sweep across one
+       unit step near 10 mA is not built (pending)
+   * - R2
+     - MID on the gated clock gives the first step of an excursion a stale direction
+     - Medium
+     - LO adds, HI sheds; MID only qualifies SAT; the OTA on the filtered T120F. Since the
+       extracted run, MID is clocked only while SAT is high (its decision is used only with SAT)
+     - Reset bench (first LO after a HI burst adds); CI droop and steady rows; ``clkbuf`` bench
+       (MID's clock gated and passed)
+     - Built; reset bench passes
+   * - R3
+     - Gain and bandwidth of the analog loop contradict each other at 1.62 V (ss_cold, 1.5 mA)
+     - High
+     - Loop sized from the static error; degenerated transconductor comparing OTA OUT with OBAL
+     - CI rows phase_margin, phase_margin_full (``loop`` at five corners, four shares and each
+       corner's full share, extracted cells); crossings
+     - Met at the five corners. Crossings: no loop at 1.5 mA at ss_cold with low resistors, and
+       at 40 uA at ff_hot with high resistors (pending ``crossing:`` rows)
+   * - R4
+     - Unbounded analog share; unit current spread 2.8x over corners
+     - High
+     - Full share capped by the transconductor's tail from VBN; unit table first; the
+       loop bench fails without an active operating point
+     - CI rows unit_current, full_share_margin, phase_margin_full; ``buffer`` bench
+     - Met; the gate-low rail was not needed (full share over 1.1 x the trip with mismatch)
+   * - R5
+     - The step overshoots in unit count and rings (ss_hot, ff_cold)
+     - High
+     - Last-crossing recovery, settling from the flat last 200 ns; HI sheds one unit in three
+       edges; recovery at both VIN ends
+     - CI rows recovery_zone, recovery_settle; pytest case ``droop_redip``
+     - Met
+   * - R6
+     - The co-simulated controller is too ideal
+     - Medium
+     - Bridges at VIN/2 with explicit delays, 1 ns output delay, clock-pin load; the
+       controller's gated-state current added to the quiescent figure
+     - Top netlist; CI row quiescent (ctrl_iq_ua)
+     - Built; the flow's per-corner delay waits for the controller's flow (issue 7)
+   * - R7
+     - The quiescent sum is low for the offsets asked
+     - Medium
+     - Offsets split by role: a fine cell for HI, a coarse one for LO and MID; MID clocked only
+       with SAT
+     - ``comparator`` bench with mismatch; CI row quiescent on the extracted core
+     - Met on the extracted core. The comparators still exceed their 30 uA each
+       (pending ``budget:comparators``)
+   * - R8
+     - Comparator kickback disturbs the taps
+     - Medium
+     - 60 pF on T122, 40 pF on T120 and T114; OTA on T120F; tap shift printed
+     - ``ladder`` bench (crossings rows tap_error_t122, tap_error_t114); ``steady`` prints
+       tap_shift_mv
+     - Met: tap error under 0.26 mV at every crossing
+   * - R9
+     - The CI time cannot close at the first estimate
+     - Medium
+     - Runs from an operating point; only measured nodes saved; see T3
+     - ``.ci/run`` prints signoff's CPU time; README
+     - See T3
+   * - S1
+     - ``steady`` approached every load from below, so the upper edge of the static error was
+       never measured
+     - Medium
+     - ``steady`` reaches 2 and 0.1 mA from above (0.1 to 10, then 2, then 0.1 mA); 10 mA from
+       below; the ramp bench crosses 2 mA from below
+     - CI rows static_error, static_error_corners, no_chatter_shifts, no_chatter_ripple
+     - Fixed
+   * - S2
+     - HI sheds the unit that SAT has just added, and the cycle repeats (ff_cold, 10 mA,
+       mismatch)
+     - High
+     - SAT referred to a unit replica (T1, T2)
+     - CI rows no_chatter_shifts, no_chatter_ripple at every corner with mismatch;
+       sat_trip_margin
+     - Fixed: no shift at any corner with mismatch
+   * - S3
+     - The register clock runs inside the zone when SAT is high and MID is false
+     - Medium
+     - Clock enable from lo, hi, SAT and MID, a nonzero hold count, a pending shed
+     - Reset bench: no gated clock edge with SAT high and MID low
+     - Fixed
+   * - T1
+     - No SAT trip can meet C1 while the full share at ff_cold is near one unit
+     - High
+     - Full share at least 1.1 x the trip in every sample; OTA offset back towards 2 mV
+     - CI rows full_share_margin, sat_trip_margin (five corners, both VIN ends, 3 samples);
+       ``buffer`` bench prints Iu, trip and full share
+     - Met. OTA sigma(Vos) 2.24 mV against 2 (pending ``budget:ota_offset``)
+   * - T2
+     - A trip set as a fraction of the full share fails at the slow corners
+     - High
+     - Trip referred to a unit replica, on only while the share is high
+     - CI row sat_trip_margin; CI row ramp; crossings
+     - Met at every corner and crossing; the ramp row misses at ff_hot (pending)
+   * - T3
+     - CI cannot finish in 120 minutes on two cores
+     - High
+     - TMAX 250 ps, KLU, RELTOL 2e-3 (each checked against the earlier setting; 5e-3 was
+       rejected at ss_cold); droop runs 1.05 us after the step; steady 5.82 us
+     - ``.ci/run`` prints signoff's CPU time; README records it with a 2-core estimate
+     - See the README for the figure of the last run
+   * - T4
+     - The phase margin will not survive extraction
+     - High
+     - Wire estimates on every net between blocks in the top (kept after drawing); 55 degrees
+       on schematics
+     - CI rows phase_margin, phase_margin_full with the extracted cells
+     - Met at 50; the extracted worst is under the 55-degree schematic aim (README)
+   * - T5
+     - SAT reaches the register unsynchronised
+     - High
+     - Two flip-flops on the free clock's rising edge; reset bench expectation two edges later
+     - Reset bench (SAT add timing, a SAT pulse shorter than a cycle ignored); mutation of the
+       synchroniser caught by the reset bench
+     - Fixed; the model's side waits for the model (issue 7)

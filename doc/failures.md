@@ -178,11 +178,56 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   a high-gain path inside the loop (ss_cold, 150 uA: 222 kHz and 92 degrees, no loop to speak of).
   Not kept.
 
+## Benches, third cut
+
+- **Droop run one step short.** With the run ending exactly 1.0 us after the step, ngspice's last
+  point fell a fraction of a step before it and `droop.py` refused the run as shorter than 1.0 us.
+  The deck now runs to the step plus 1.05 us.
+- **Start-up ringing.** The start-up deck's trapezoidal steps rang on VG when VIN ramped, and the
+  bias looked settled late; it now runs `.options method=gear` and measures PASSA's current
+  through an ammeter.
+- **Multi-finger mirror devices.** `XMN2` as one nf = 13 device binned differently from the 13
+  single-finger devices that the layout draws; the schematic now repeats the single-finger device.
+- **res_high_po of width 0.35.** The extracted resistors read 11 to 16% above the generic model
+  with W = 0.35; the schematics use `sky130_fd_pr__res_high_po_0p35`, the kit's model for that
+  width, in the OTA, the buffer and the ladder's filter.
+
+## Layout
+
+Found by the first extractions, DRC and LVS of each drawing, each mended in the script:
+- **Comparator clock coupling.** The first comparator drawing coupled CLK unequally into the two
+  sides of the latch: -7.5 mV of offset extracted. The clock route was redrawn symmetric; the
+  residual offset is +1.5 mV (extracted, nominal).
+- **Comparator delay extracted.** The first extraction gave 1249 ps at ss_hot against 1 ns, from
+  the wiring capacitance on the latch nodes; the redrawn cells give 979 ps (coarse) and 995 ps
+  (fine) at ss_hot, the fine cell with 5 ps to spare.
+- **Shorts found by LVS.** XN against DP, and a VIN feed, in the comparator; the buffer's trip node
+  against the replica sink, and the share copy against VG.
+- **Rules.** Local-interconnect notches, met1 spacing and the replica sink's gate contact in the
+  OTA; local interconnect too close to a gate in the buffer; the guard ring's vias in PASSA.
+- **Finger counts.** An integer division in the buffer's script drew a wrong finger count.
+
+## Quiescent current on the extracted core
+
+- **220.8 uA against 200.** The first whole CI run with the drawn cells extracted measured
+  207.6 uA of transistor current plus the controller's 13.2 uA. Split by block at tt (scratch deck
+  with a source per block): the comparators drew 33.1 (LO), 36.0 (MID) and 52.2 uA (HI) against
+  26.4, 28.9 and 43.7 on schematics, and the clock buffer 25.1 against 16.0, all from the drawn
+  cells' wiring capacitance at 200 MHz. In the coarse cell 13 of 27 uA go to precharging the
+  pair's drains (their junctions and the pair's channel charge), 8 to the latch nodes.
+- **Smaller pairs.** A coarse pair of W 6, L 0.3 with a W 2 latch NMOS saved 4.6 uA a cell but its
+  sigma(Vos) went from 3.2 to 4.6 mV (8 samples) against LO's 5 mV; the fine cell at W 12 or 16,
+  L 0.3 saved 7 to 13 uA but gave 3.8 to 4.3 mV against HI's 3 mV. Not kept.
+- **MID clocked only with SAT.** The controller reads MID only in `sat & mid`, so the clock buffer
+  now gates MID's clock with SAT, latched while CLK is low: 181.7 uA at tt on the extracted core.
+  The controller's synchroniser holds `sat & mid` low until MID has made a whole decision.
+
 ## Static error on a slow ramp at ff_hot (open)
 
 The `ramp` bench reaches 10 mA in 5 us. At ff_hot the analog share carries up to SAT's trip,
 2.5 mA (1.29 units of 1.95 mA), before a unit is added, and at that share VREG is 1.159 V:
-40.7 mV from 1.2 V against 36 (schematics, `signoff sim ... ramp --corner ff_hot`). The share is
+40.7 mV from 1.2 V against 36 (schematics, `signoff sim ... ramp --corner ff_hot`); 36.35 mV
+with the drawn cells extracted (the first whole CI run of the layout). The share is
 then 73% of the path's full share, where the degenerated pair compresses. Three changes were tried
 on the loop bench at 2.5 mA, ff_hot:
 1. NMOS mirror 1:15: VREG +6 mV, worst phase margin 55.8 degrees (ss_cold, 500 uA).
@@ -203,3 +248,13 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
   steady deck went from 9.72 to 8.72 us (0.4 us ramp down from 10 mA, 0.6 us to settle after a
   load reached from above): static error 9.2105 mV, ripple 0.3334 mV and no shift in both at tt.
   The supply-rejection tone starts at 0.5 us instead of 1 us: 20.94 against 20.90 dB at tt.
+- **Simulator tolerance.** RELTOL 5e-3 in the whole-circuit harness took 48% of the time points
+  out of the droop deck at tt on the extracted core with droop, recovery, settling, static error
+  and ripple within 0.05 mV and 0.02 ns at tt and ff_cold; but at ss_cold HI and MID then decided
+  wrongly after SAT's edges (HI high with VREG at 1.193 V): 27 shifts in 1 us at 10 mA, where
+  the default and 2e-3 give none. The harness runs 2e-3 (28% fewer points; static error 6.403
+  against 6.402 mV and ripple 0.251 against 0.254 mV at ss_cold). 3e-3 moved them by 0.03 mV.
+- **Steady loads.** 23 steady runs of 8.72 us were two thirds of CI. The deck now ramps from the
+  0.1 mA operating point to 10 mA and holds 10, 2 and 0.1 mA (5.82 us): 10 mA from below (the
+  SAT case), 2 and 0.1 mA from above (S1); 2 mA from below is crossed by the ramp bench, and
+  0.1 mA from below is the operating point.
