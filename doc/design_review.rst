@@ -125,8 +125,9 @@ figures are those of the README's results table, which names the run. "Crossings
    * - T3
      - CI cannot finish in 120 minutes on two cores
      - High
-     - TMAX 250 ps, KLU, RELTOL 2e-3 (each checked against the earlier setting; 5e-3 was
-       rejected at ss_cold); droop runs 1.05 us after the step; steady 5.82 us
+     - TMAX 250 ps, KLU, RELTOL 3e-3 (each checked against the earlier setting; 5e-3 was
+       rejected at ss_cold); droop runs 1.27 us; steady 5.27 us; the buffer bench's sweeps
+       refined only around the points it reads
      - ``.ci/run`` prints signoff's CPU time; README records it with a 2-core estimate
      - See the README for the figure of the last run
    * - T4

@@ -5,9 +5,9 @@
 
 * PARAMETERS
 .param phase = 0
-* The step lands 300 ns after reset release, plus the phase within the clock period
+* The step lands 200 ns after reset release, plus the phase within the clock period
 .param offset = {phase}
-.param tstep = {320n + offset*tclk}
+.param tstep = {220n + offset*tclk}
 .param tstop = {tstep + 1.05u}
 .csparam tstop = {tstop}
 

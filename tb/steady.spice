@@ -2,7 +2,7 @@
 * INCLUDE
 .include $ROOT/tb/harness.spice
 * PARAMETERS
-* From the operating point at 0.1 mA the load ramps to 10 mA in 0.5 us, so SAT and LO add the
+* From the operating point at 0.1 mA the load ramps to 10 mA in 0.3 us, so SAT and LO add the
 * units from below (the case of the SAT and HI limit cycle, C1); 2 and 0.1 mA are then reached
 * from above, so units are shed on HI (the high side of the static error, S1). 0.1 mA from
 * below is the operating point, the same state as 0.1 mA from above once every unit is shed;
@@ -12,12 +12,12 @@
 * lies close to HI's trip point the last shed can come several time constants after the ramp.
 .param thold = 1.3u
 .param tabove = 1.6u
-.param t1 = {trst + 0.1u}
-.param t2 = {t1 + 0.5u}
+.param t1 = {trst + 50n}
+.param t2 = {t1 + 0.3u}
 .param t3 = {t2 + thold}
-.param t4 = {t3 + 0.4u}
+.param t4 = {t3 + 0.2u}
 .param t5 = {t4 + tabove}
-.param t6 = {t5 + 0.3u}
+.param t6 = {t5 + 0.2u}
 .param tstop = {t6 + tabove}
 .param ttap = {t6 + 0.6u}
 .csparam tstop = {tstop}
@@ -27,7 +27,7 @@
 * Supply with 50 mohm of package and grid resistance
 VIN vin_src 0 {vdd}
 RIN vin_src vin 0.05
-* Load 0.1 -> 10 -> 2 -> 0.1 mA by ramps of 0.5, 0.4 and 0.3 us, measured through VSENSE
+* Load 0.1 -> 10 -> 2 -> 0.1 mA by ramps of 0.3, 0.2 and 0.2 us, measured through VSENSE
 VSENSE vreg vload 0
 ILOAD vload 0 PWL(0 0.1m {t1} 0.1m {t2} 10m {t3} 10m {t4} 2m {t5} 2m {t6} 0.1m)
 

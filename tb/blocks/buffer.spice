@@ -55,7 +55,9 @@ set start_value = "$&start"
 set stop_value = "$&vin_op"
 set iu_value = "$&iu"
 echo obal_v = $&obal_op
-dc VDRIVE $stop_value $start_value -2m
+* 20 mV steps over the whole range, then 1 mV steps over 50 mV around SAT's last rise and
+* around the 0.1 mA share (each point of the extracted buffer's sweep costs about 0.15 s)
+dc VDRIVE $stop_value $start_value -20m
 let share = i(VREG)
 let buffer = i(VBUFFER)
 meas dc full_share max share
@@ -63,26 +65,45 @@ meas dc min_share min share
 let sat_level = v(vin) / 2
 let sat_rel = v(sat) - sat_level
 * SAT's last rise: the replica's start can give a short pulse where it turns on
-meas dc sat_trip find share when sat_rel=0 rise=last
-meas dc supply_01ma find buffer when share=100e-6 cross=1
-let iu_ma = $iu_value * 1e3
+meas dc in_trip find v(in) when sat_rel=0 rise=last
+meas dc in_01ma find v(in) when share=100e-6 cross=1
 let full_ma = full_share * 1e3
 let min_ua = min_share * 1e6
-let trip_ma = sat_trip * 1e3
-let trip_units = sat_trip / $iu_value
-let iq_ua = supply_01ma * 1e6
-echo iu_ma = $&iu_ma
-echo full_share_ma = $&full_ma
-echo min_share_ua = $&min_ua
-echo sat_trip_ma = $&trip_ma
-echo sat_trip_units = $&trip_units
-echo supply_at_01ma_ua = $&iq_ua
+let fine_top = in_trip + 25m
+let fine_bottom = in_trip - 25m
+let low_top = in_01ma + 25m
+let low_bottom = in_01ma - 25m
 set full_value = "$&full_share"
 set min_value = "$&min_share"
+set full_ma_value = "$&full_ma"
+set min_ua_value = "$&min_ua"
+set fine_top_value = "$&fine_top"
+set fine_bottom_value = "$&fine_bottom"
+set low_top_value = "$&low_top"
+set low_bottom_value = "$&low_bottom"
+dc VDRIVE $low_top_value $low_bottom_value -1m
+let share_low = i(VREG)
+let buffer_low = i(VBUFFER)
+meas dc supply_01ma find buffer_low when share_low=100e-6 cross=1
+let iq_ua = supply_01ma * 1e6
+set iq_ua_value = "$&iq_ua"
+dc VDRIVE $fine_top_value $fine_bottom_value -1m
+let share_fine = i(VREG)
+let sat_rel_fine = v(sat) - v(vin) / 2
+meas dc sat_trip find share_fine when sat_rel_fine=0 rise=last
+let iu_ma = $iu_value * 1e3
+let trip_ma = sat_trip * 1e3
+let trip_units = sat_trip / $iu_value
+echo iu_ma = $&iu_ma
+echo full_share_ma = $full_ma_value
+echo min_share_ua = $min_ua_value
+echo sat_trip_ma = $&trip_ma
+echo sat_trip_units = $&trip_units
+echo supply_at_01ma_ua = $iq_ua_value
 set trip_value = "$&sat_trip"
 
 * CLOSED LOOP: VREG swept, share read from PASSA's feed
-dc VFORCE 1.14 1.25 0.2m
+dc VFORCE 1.14 1.25 2m
 let share_loop = i(VLOOP)
 let loop_top = vecmax(share_loop)
 let loop_bottom = vecmin(share_loop)

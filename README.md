@@ -10,9 +10,12 @@ The design follows "Switched-mode-control based hybrid LDO for fine-grain power 
 sections III, IV and VI.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, and the controller is
-synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Verilator. Nothing in
-the circuit is drawn yet: every figure below is from schematic simulation, with junction areas and
-estimated wire loads.
+synthesisable SystemVerilog that runs inside ngspice through `d_cosim` and Verilator. The core is
+drawn: the OTA, the shunt buffer, PASSA and both comparator cells are Magic Tcl scripts on the kit's
+device generators (`layout/`), each DRC clean and LVS matched, and every whole-circuit row is
+simulated with those five cells from their C-only extraction. The ladder, the power unit and the
+clock buffer are still schematics; the nets between blocks carry wire estimates
+(`kumrel_wires` in the top).
 
 ## Block diagram
 
@@ -20,12 +23,13 @@ estimated wire loads.
  VREF 1.3 V --> LADDER (65 x 20 mV) -- T122 ----------------------> HI  (fine)  VREG > 1.22 V --+
                                     -- T120 ----------------------> MID         VREG < 1.20 V --+ hi mid lo
                                     -- T114 ----------------------> LO          VREG < 1.14 V --+
-                                    -- T120F (RC filtered T120)         ^ clk                  v
- IBIAS 10 uA --> OTA <-- VREG           CLK 200 MHz --> CLKBUF ---------+------------> CONTROLLER
-                  | OUT, OBAL                                                 sat --> (d_cosim)
-                  v                                                                    | en[15:0]
-               BUFFER --VG--> PASSA ---------+                                         v
-               (SAT)                         +--> VREG <-- 16 x UNIT (inverter + PMOS)
+                                    -- T120F (RC filtered T120)       ^ clk   ^ clk_mid         v
+ IBIAS 10 uA --> OTA <-- VREG           CLK 200 MHz --> CLKBUF -------+-------+------> CONTROLLER (d_cosim)
+                  | OUT, OBAL                            ^ (MID's clock        |   sat -> 2-flop synchroniser
+                  v                                      | gated by SAT)       |        -> sat & mid hold
+               BUFFER --VG--> PASSA ---------+           |                     v en[15:0]
+               (SAT) --------------------------------+---+--------------------> sat
+                                             +--> VREG <-- 16 x UNIT (inverter + PMOS)
                                                   500 pF decoupling and load (bench)
 ```
 
@@ -40,9 +44,11 @@ estimated wire loads.
 | RST_N | input | active-low reset; low turns every unit off |
 
 The controller decides on the comparators' outputs at the clock's rising edge and moves the
-register on the falling edge: LO adds a unit, HI sheds one in every three edges, and SAT (the analog
-share above about 85% of its full share) with MID adds one after 8 cycles. Its clock is gated off
-while VREG stays in the dead zone.
+register on the falling edge: LO adds a unit, HI sheds one in every three edges, and SAT with MID
+adds one after 8 cycles. SAT is the buffer's flag that the analog share exceeds a replica of one
+power unit's current (C1 of the architecture); it reaches the register through two flip-flops on
+the free clock's rising edge. The register's clock is gated off while VREG stays in the dead zone,
+and MID, which the controller reads only together with SAT, is clocked only while SAT is high.
 
 ## Results
 
@@ -154,29 +160,51 @@ time. While designing, one bench runs at one corner with
 
 ## Blocks
 
-| Block | File | What it is |
-|---|---|---|
-| OTA | `circuits/kumrel_ota.spice` | lvt NMOS pair with a PMOS mirror load, 30 uA tail mirrored from IBIAS; OBAL is the mirror's diode node, lifted 0.22 V by 15 kohm |
-| Shunt buffer | `circuits/kumrel_buffer.spice` | degenerated lvt pair on a 15 uA tail from VBN, compares OTA OUT with OBAL; a PMOS fold and a 1:13 NMOS mirror pull the share from VG's diode; 0.1 uA sinks from VBN keep VG and the mirror biased at zero demand; a quarter-size replica gives SAT |
-| Analog power device | `circuits/kumrel_passa.spice` | pfet W 192 L 0.3, 16 times the buffer's diode |
-| Ladder | `circuits/kumrel_ladder.spice` | 65 res_high_po segments of 20 mV from VREF with end dummies, 60 pF on T122, 40 pF on T120 and T114, T120F through 50 kohm into 2 pF |
-| Comparators | `circuits/kumrel_comparator.spice`, `circuits/kumrel_comparator_fine.spice` | StrongARM on an nfet_01v8 pair with a delayed tail clock, two inverters a side and a NAND SR latch; 3.2 um2 pair for LO and MID, 8 um2 for HI |
-| Power unit | `circuits/kumrel_unit.spice` | pfet W 11 L 0.15 from VIN to VREG, driven by an inverter from VIN |
-| Clock buffer | `circuits/kumrel_clkbuf.spice` | two inverters from the bench clock to the comparators and the controller |
-| Controller | `rtl/kumrel_ctrl.sv` | gated-clock thermometer register, in ngspice through `d_cosim` and Verilator |
+| Block | File | Layout | What it is |
+|---|---|---|---|
+| OTA | `circuits/kumrel_ota.spice` | `layout/kumrel_ota.tcl` | nfet_01v8 pair W 20 L 1 (common centroid) with a PMOS mirror load of L 0.25 (7:5, interdigitated), 30 uA tail from six units of the 5 uA bias mirror; gain set near 21 dB by a res_high_po from OUT to the mirror's diode node; OBAL from a replica leg that tracks the balanced output |
+| Shunt buffer | `circuits/kumrel_buffer.spice` | `layout/kumrel_buffer.tcl` | degenerated lvt pair (4:1) on a 20 uA tail from VBN compares OTA OUT with OBAL; a PMOS fold and a 1:13 NMOS mirror pull the share from VG's diode; start-up sinks from VBN; SAT from a share copy against a one-finger replica of a power unit, whose drain a cascode holds at VREG, enabled only while the share is high |
+| Analog power device | `circuits/kumrel_passa.spice` | `layout/kumrel_passa.tcl` | pfet W 192 L 0.3 (32 fingers of 6 um), 16 times the buffer's diode finger |
+| Ladder | `circuits/kumrel_ladder.spice` | schematic | 65 res_high_po segments of 20 mV from VREF with end dummies, 60 pF on T122, 40 pF on T120 and T114, T120F through 50 um of res_high_po_0p35 into 2 pF |
+| Comparators | `circuits/kumrel_comparator.spice`, `circuits/kumrel_comparator_fine.spice` | `layout/kumrel_comparator.tcl`, `layout/kumrel_comparator_fine.tcl` | StrongARM on an nfet_01v8 pair (cross-quad and ABBA) with a delayed tail clock, two inverters a side and a NAND SR latch; 3.2 um2 pair for LO and MID, 8 um2 for HI |
+| Power unit | `circuits/kumrel_unit.spice` | schematic | pfet W 11 L 0.15 from VIN to VREG, driven by an inverter from VIN |
+| Clock buffer | `circuits/kumrel_clkbuf.spice` | schematic | two inverters from the bench clock to LO, HI and the controller; a latch (transparent while CLK is low) and an AND gate give MID its clock only while SAT is high |
+| Controller | `rtl/kumrel_ctrl.sv` | flow not built | two-flop SAT synchroniser, gated-clock thermometer register, in ngspice through `d_cosim` and Verilator |
 
 Every MOS carries its junction areas and perimeters, estimated wire loads are marked as such, and
 no ideal source, switch, delay or amplifier sits in or between the blocks; the bridges of the
 co-simulated controller are the only XSPICE parts, with their delays set.
 
+## Layout
+
+Each drawn cell is one Magic Tcl script that places the kit generator's devices
+(`sky130::*_draw`) and draws its own wires; `make layout` writes `build/layout/CELL.mag`, which
+`.ci/run` rebuilds from the scripts before signing off. Each cell has a configuration of kind
+analog (`signoff/CELL.toml`: DRC, LVS, extraction and one row on the block alone at tt, ss_hot and
+ff_cold); the whole-circuit configuration simulates the same extractions. The planted layout fault
+(`comparator_pair_drain` in `signoff/kumrel_comparator.toml`) wires one input device's drain to
+the wrong latch node, and LVS catches it. The PNGs come from `tools/layout_png.py`.
+
+| Cell | Size | Row on the block alone | Figure (extracted) |
+|---|---|---|---|
+LAYOUT_ROWS
+
+![OTA](doc/layout_kumrel_ota.png)
+![Shunt buffer](doc/layout_kumrel_buffer.png)
+![PASSA](doc/layout_kumrel_passa.png)
+![Coarse comparator](doc/layout_kumrel_comparator.png)
+![Fine comparator](doc/layout_kumrel_comparator_fine.png)
+
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one leaf block a file, and the top level `kumrel_ldo.spice` |
+| `circuits/` | one leaf block a file, and the top level `kumrel_ldo.spice` with its wire estimates |
+| `layout/` | one Magic Tcl script for each drawn cell |
 | `rtl/` | the controller and its `d_cosim` wrapper |
-| `tb/` | whole-circuit benches (`droop`, `steady`, `loop`, `startup`, `quiescent`, `psr`, `unit`), their shared harness, block benches in `tb/blocks/`, the controller's reset bench in `tb/ctrl/` |
-| `tools/` | measurement code used by the benches' post scripts |
+| `tb/` | whole-circuit benches (`droop`, `steady`, `ramp`, `loop`, `startup`, `quiescent`, `psr`, `unit`) and their shared harness; block benches in `tb/blocks/`, the drawn cells' own benches in `tb/cells/`, the controller's reset bench in `tb/ctrl/` |
+| `tools/` | measurement code used by the benches' post scripts, the crossing table's and the layout PNGs' generators |
 | `tests/` | pytest cases on generated waveforms (`tests/cases/`), planted faults (`tests/faults/`) |
-| `signoff/` | the copied lock, the configuration and the pending list |
-| `docs/` | design failures and the review table |
+| `signoff/` | the copied lock, the whole-circuit and per-cell configurations, and the pending list |
+| `crossings/` | the configuration of the corner crossings, outside CI |
+| `doc/` | design failures (`failures.md`), the review table (`design_review.rst`), the crossing table (`crossings.md`), layout PNGs |

@@ -252,9 +252,16 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
   out of the droop deck at tt on the extracted core with droop, recovery, settling, static error
   and ripple within 0.05 mV and 0.02 ns at tt and ff_cold; but at ss_cold HI and MID then decided
   wrongly after SAT's edges (HI high with VREG at 1.193 V): 27 shifts in 1 us at 10 mA, where
-  the default and 2e-3 give none. The harness runs 2e-3 (28% fewer points; static error 6.403
-  against 6.402 mV and ripple 0.251 against 0.254 mV at ss_cold). 3e-3 moved them by 0.03 mV.
+  the default gives none. 2e-3 and 3e-3 give none either; the harness runs 3e-3 (35% fewer
+  points; droop 95.52 against 95.44 mV at tt, static error 6.372 against 6.402 mV and ripple
+  0.278 against 0.254 mV at ss_cold).
 - **Steady loads.** 23 steady runs of 8.72 us were two thirds of CI. The deck now ramps from the
-  0.1 mA operating point to 10 mA and holds 10, 2 and 0.1 mA (5.82 us): 10 mA from below (the
+  0.1 mA operating point to 10 mA and holds 10, 2 and 0.1 mA (5.27 us): 10 mA from below (the
   SAT case), 2 and 0.1 mA from above (S1); 2 mA from below is crossed by the ramp bench, and
   0.1 mA from below is the operating point.
+- **Buffer bench sweeps.** Each point of the DC sweeps costs about 0.15 s of CPU with the
+  extracted buffer, and its 30 runs took 48 core-minutes with 2 mV steps. The drive now sweeps in
+  20 mV steps and then in 1 mV steps over 50 mV around SAT's trip and the 0.1 mA share: 47 s a
+  run, SAT's trip 2.3071 against 2.3015 mA (the 2 mV steps' interpolation) at ff_cold, 1.98 V.
+- **The first CI run with the drawn cells.** 262 core-minutes: steady 117, buffer 48, droop 45,
+  ramp 25, loop 15, supply rejection 11 (sums of each bench's runs).
