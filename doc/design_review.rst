@@ -24,7 +24,7 @@ figures are those of the README's results table, which names the run. "Crossings
      - High
      - The buffer's SAT flag; the controller adds a unit when the synchronised SAT and MID have
        held 8 cycles
-     - CI rows static_error, static_error_corners, ramp (project row: 0.1 to 10 mA in 5 us);
+     - CI rows static_error, static_error_corners, ramp (project row: 0.1 to 10 mA in 3 us);
        reset bench (SAT add after K cycles)
      - Built. Static error met at every corner with mismatch. The ramp row misses at ff_hot
        (listed in ``signoff/pending`` with its three recorded attempts). The sweep across one
@@ -125,9 +125,9 @@ figures are those of the README's results table, which names the run. "Crossings
    * - T3
      - CI cannot finish in 120 minutes on two cores
      - High
-     - TMAX 250 ps, KLU, RELTOL 3e-3 (each checked against the earlier setting; 5e-3 was
-       rejected at ss_cold); droop runs 1.27 us; steady 5.27 us; the buffer bench's sweeps
-       refined only around the points it reads
+     - TMAX 250 ps, KLU, RELTOL 2e-3 (each checked against the earlier setting; 3e-3 and 5e-3
+       were rejected at ss_cold); droop runs 1.07 us; steady 5.07 us; ramp 3.8 us; the buffer
+       and loop benches' sweeps refined only around the points they read
      - ``.ci/run`` prints signoff's CPU time; README records it with a 2-core estimate
      - See the README for the figure of the last run
    * - T4

@@ -8,7 +8,7 @@
 * The step lands 200 ns after reset release, plus the phase within the clock period
 .param offset = {phase}
 .param tstep = {220n + offset*tclk}
-.param tstop = {tstep + 1.05u}
+.param tstop = {tstep + 0.85u}
 .csparam tstop = {tstop}
 
 * FORCE

@@ -7,12 +7,12 @@
 
 * OPTIONS
 * KLU: a third less CPU at equal figures; no deck on this harness runs .noise, which KLU breaks.
-* RELTOL 3e-3: 35% fewer time points than the default 1e-3. Trials on the extracted core: at tt,
-* droop (phase 0, VIN 1.62 V) 95.52 against 95.44 mV, recovery 34.03 against 34.00 ns and
-* settling 45.61 against 45.58 ns; at ss_cold, steady static error 6.372 against 6.402 mV and
-* ripple 0.278 against 0.254 mV with no shift in either. 5e-3 made HI and MID decide wrongly at
-* ss_cold (27 shifts in 1 us at 10 mA where 1e-3 to 3e-3 have none), and is not used.
-.options klu reltol=3e-3
+* RELTOL 2e-3: 28% fewer time points than the default 1e-3. Trials on the extracted core: at tt,
+* droop (phase 0, VIN 1.62 V) 95.42 against 95.44 mV and recovery 33.99 against 34.00 ns; at
+* ss_cold, steady static error 6.403 against 6.402 mV and ripple 0.251 against 0.254 mV with no
+* shift in either. 3e-3 and 5e-3 made HI decide wrongly at ss_cold (HI high with VREG at 1.19 to
+* 1.20 V): 23 shifts in 1 us at 10 mA in a mismatch sample at 3e-3, 27 at 5e-3 at nominal.
+.options klu reltol=2e-3
 
 * PARAMETERS
 .param tclk = 5n

@@ -83,16 +83,20 @@ else
 end
 set share_value = "$&share"
 alter ILOAD dc = $share_value
-dc VHOLD 1.1 1.3 0.5m
-let leak = -i(VUNITS)
-meas dc leak_hold find leak at=1.2
+* The off units' leakage with VREG held at 1.2 V
+alter VHOLD dc = 1.2
+op
+let leak_hold = -i(VUNITS)
 let load = $share_value + leak_hold
 if leak_hold lt 0
   let load = $share_value
 end
 set load_value = "$&load"
 alter ILOAD dc = $load_value
-dc VHOLD 1.1 1.3 0.5m
+* VREG where the hold carries nothing: 2 mV steps from 1.1 to 1.3 V, then 0.05 mV steps over
+* 4 mV around the last crossing (the hold current is steep there, and the operating share
+* moves by about 3% of the full share for each 0.5 mV of VREG)
+dc VHOLD 1.1 1.3 2m
 let hold = i(VHOLD)
 let hold_top = vecmax(hold)
 let hold_bottom = vecmin(hold)
@@ -101,6 +105,12 @@ if hold_top * hold_bottom gt 0
   set found_flag = 0
   set vreg_value = "1.2"
 else
+  meas dc vreg_coarse find v(vreg) when i(VHOLD)=0 cross=last
+  let fine_low = vreg_coarse - 2m
+  let fine_high = vreg_coarse + 2m
+  set fine_low_value = "$&fine_low"
+  set fine_high_value = "$&fine_high"
+  dc VHOLD $fine_low_value $fine_high_value 0.05m
   meas dc vreg_hold find v(vreg) when i(VHOLD)=0 cross=last
   set vreg_value = "$&vreg_hold"
 end

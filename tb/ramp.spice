@@ -4,14 +4,16 @@
 .include $ROOT/tb/harness.spice
 
 * PARAMETERS
-* 300 ns at 0.1 mA, a 5 us ramp (one unit of load in 350 ns or more, several SAT holds), then
+* 300 ns at 0.1 mA, a 3 us ramp (one unit of load in 210 ns or more, several SAT holds), then
 * 500 ns at 10 mA, of which the last 300 ns are the end window
 .param tstart = 0.3u
-.param tramp = 5u
+.param tramp = 3u
 .param tstop = {tstart + tramp + 0.5u}
 .csparam tstart = {tstart}
 .csparam tend = {tstart + tramp + 0.2u}
 .csparam tstop = {tstop}
+* Units counted 1 ns before the end, so the last time point need not land on tstop
+.csparam tcount = {tstop - 1n}
 
 * FORCE
 * Supply with 50 mohm of package and grid resistance
@@ -32,7 +34,7 @@ meas tran vlow min v(vreg) from=$&tstart to=$&tstop
 * End window at 10 mA
 meas tran vend_high max v(vreg) from=$&tend to=$&tstop
 meas tran vend_low min v(vreg) from=$&tend to=$&tstop
-meas tran units_end find nunits at=$&tstop
+meas tran units_end find nunits at=$&tcount
 let ramp_error_mv = 1000 * max(vhigh - 1.2, 1.2 - vlow)
 let ramp_end_error_mv = 1000 * max(vend_high - 1.2, 1.2 - vend_low)
 let units_at_end = floor(units_end + 0.5)

@@ -7,11 +7,11 @@
 * from above, so units are shed on HI (the high side of the static error, S1). 0.1 mA from
 * below is the operating point, the same state as 0.1 mA from above once every unit is shed;
 * 2 mA from below is crossed by the ramp bench. 10 mA is held 1.3 us, 0.3 us to settle and the
-* last 1 us watched. A load reached from above gets 0.6 us to settle: units a little in excess
+* last 1 us watched. A load reached from above gets 0.5 us to settle: units a little in excess
 * lift VREG towards their triode balance with a time constant near 100 ns, and when that balance
 * lies close to HI's trip point the last shed can come several time constants after the ramp.
 .param thold = 1.3u
-.param tabove = 1.6u
+.param tabove = 1.5u
 .param t1 = {trst + 50n}
 .param t2 = {t1 + 0.3u}
 .param t3 = {t2 + thold}
@@ -19,7 +19,7 @@
 .param t5 = {t4 + tabove}
 .param t6 = {t5 + 0.2u}
 .param tstop = {t6 + tabove}
-.param ttap = {t6 + 0.6u}
+.param ttap = {t6 + 0.5u}
 .csparam tstop = {tstop}
 .csparam ttap = {ttap}
 

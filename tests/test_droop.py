@@ -67,7 +67,7 @@ def test_slow_edge_refused():
 
 
 def test_short_run_refused():
-    refused(run(os.path.join(CASES, "droop_short.txt")), "less than 1.0 us")
+    refused(run(os.path.join(CASES, "droop_short.txt")), "less than 0.8 us")
 
 
 # REFUSED INPUTS

@@ -18,7 +18,8 @@ BEFORE_TOLERANCE = 0.10
 AFTER_TOLERANCE = 0.05
 EDGE_MAX = 2e-9
 BEFORE_MIN = 10e-9
-RUN_MIN = 1.0e-6
+# The settling limit (600 ns) plus the flat span that the final value is taken from
+RUN_MIN = 0.8e-6
 FINAL_SPAN = 200e-9
 SETTLE_BAND = 12e-3
 NEVER = 1e9

@@ -187,7 +187,11 @@ the wrong latch node, and LVS catches it. The PNGs come from `tools/layout_png.p
 
 | Cell | Size | Row on the block alone | Figure (extracted) |
 |---|---|---|---|
-LAYOUT_ROWS
+| OTA | 954.0 um2 | gain, OUT against INP at 100 Hz (`tb/cells/ota_gain.spice`), at least 18.5 dB | 20.73 (ss_hot) to 21.27 dB |
+| Shunt buffer | 669.5 um2 | full share into PASSA's equivalent, IN 0.5 V under OBAL (`tb/cells/buffer_share.spice`), at least 2.65 mA | 2.791 (ss_hot) to 3.381 mA |
+| PASSA | 386.3 um2 | mirror ratio against the buffer's diode at 100 uA (`tb/cells/passa.spice`), 12.8 to 19.2 | 14.17 (ss_hot) to 14.80 |
+| Coarse comparator | 211.6 um2 | CLK rise to Q at 10 mV, 1.14 V (`tb/cells/comparator_delay.spice`), at most 1000 ps | 478 to 979 ps (ss_hot) |
+| Fine comparator | 272.7 um2 | CLK rise to Q at 10 mV, 1.22 V (`tb/cells/comparator_fine_delay.spice`), at most 1000 ps | 473 to 995 ps (ss_hot) |
 
 ![OTA](doc/layout_kumrel_ota.png)
 ![Shunt buffer](doc/layout_kumrel_buffer.png)

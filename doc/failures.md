@@ -250,15 +250,23 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
   The supply-rejection tone starts at 0.5 us instead of 1 us: 20.94 against 20.90 dB at tt.
 - **Simulator tolerance.** RELTOL 5e-3 in the whole-circuit harness took 48% of the time points
   out of the droop deck at tt on the extracted core with droop, recovery, settling, static error
-  and ripple within 0.05 mV and 0.02 ns at tt and ff_cold; but at ss_cold HI and MID then decided
-  wrongly after SAT's edges (HI high with VREG at 1.193 V): 27 shifts in 1 us at 10 mA, where
-  the default gives none. 2e-3 and 3e-3 give none either; the harness runs 3e-3 (35% fewer
-  points; droop 95.52 against 95.44 mV at tt, static error 6.372 against 6.402 mV and ripple
-  0.278 against 0.254 mV at ss_cold).
+  and ripple within 0.05 mV and 0.02 ns at tt and ff_cold; but at ss_cold HI then decided wrongly
+  after SAT's edges (HI high with VREG at 1.193 V): 27 shifts in 1 us at 10 mA, where the default
+  gives none. 3e-3 passed the same nominal ss_cold run (static error 6.372 against 6.402 mV) and
+  droop at tt (95.52 against 95.44 mV), but in CI the first mismatch sample at ss_cold made
+  23 shifts the same way (HI high with VREG at 1.199 V); the same sample gives none at 2e-3. The
+  harness runs 2e-3 (28% fewer points; static error 6.403 against 6.402 mV and ripple 0.251
+  against 0.254 mV at ss_cold, droop 95.42 against 95.44 mV at tt).
 - **Steady loads.** 23 steady runs of 8.72 us were two thirds of CI. The deck now ramps from the
-  0.1 mA operating point to 10 mA and holds 10, 2 and 0.1 mA (5.27 us): 10 mA from below (the
-  SAT case), 2 and 0.1 mA from above (S1); 2 mA from below is crossed by the ramp bench, and
-  0.1 mA from below is the operating point.
+  0.1 mA operating point to 10 mA and holds 10, 2 and 0.1 mA (5.07 us): 10 mA from below (the
+  SAT case), 2 and 0.1 mA from above (S1) with 0.5 us to settle; 2 mA from below is crossed by
+  the ramp bench, and 0.1 mA from below is the operating point.
+- **Run lengths, second pass.** The droop deck starts its step 200 ns after reset release and runs
+  0.85 us after it; `droop.py` asks for 0.8 us, the 600 ns settling limit plus the 200 ns final
+  span (droop 95.30 against 95.44 mV at tt). The ramp bench ramps in 3 us instead of 5 us, still
+  one unit of load in 210 ns or more. The loop bench reads the off units' leakage from one
+  operating point and finds VREG's hold point in 2 mV steps and then 0.05 mV steps over 4 mV
+  (ff_cold: phase margins within 0.05 degrees of the 0.5 mV sweep).
 - **Buffer bench sweeps.** Each point of the DC sweeps costs about 0.15 s of CPU with the
   extracted buffer, and its 30 runs took 48 core-minutes with 2 mV steps. The drive now sweeps in
   20 mV steps and then in 1 mV steps over 50 mV around SAT's trip and the 0.1 mA share: 47 s a
