@@ -58,7 +58,8 @@ figures are those of the README's results table, which names the run. "Crossings
      - Last-crossing recovery, settling from the flat last 200 ns; HI sheds one unit in three
        edges; recovery at both VIN ends
      - CI rows recovery_zone, recovery_settle; pytest case ``droop_redip``
-     - Met
+     - Met: 56 ns and 365 ns at worst (CI run of 34f9034); three zone exits in three runs
+       against the plan's two (pending ``budget:zone_exits``)
    * - R6
      - The co-simulated controller is too ideal
      - Medium
@@ -72,8 +73,9 @@ figures are those of the README's results table, which names the run. "Crossings
      - Offsets split by role: a fine cell for HI, a coarse one for LO and MID; MID clocked only
        with SAT
      - ``comparator`` bench with mismatch; CI row quiescent on the extracted core
-     - Met on the extracted core. The comparators still exceed their 30 uA each
-       (pending ``budget:comparators``)
+     - Met on the extracted core: 181.9 uA (CI run of 34f9034), 220.8 uA before MID's clock
+       was gated. The comparators still exceed their 30 uA each (pending
+       ``budget:comparators``)
    * - R8
      - Comparator kickback disturbs the taps
      - Medium
@@ -115,13 +117,15 @@ figures are those of the README's results table, which names the run. "Crossings
      - Full share at least 1.1 x the trip in every sample; OTA offset back towards 2 mV
      - CI rows full_share_margin, sat_trip_margin (five corners, both VIN ends, 3 samples);
        ``buffer`` bench prints Iu, trip and full share
-     - Met. OTA sigma(Vos) 2.24 mV against 2 (pending ``budget:ota_offset``)
+     - Met: full share at least 1.197 times 1.1 x the trip (CI run of 34f9034). OTA sigma(Vos)
+       2.24 mV against 2 (pending ``budget:ota_offset``)
    * - T2
      - A trip set as a fraction of the full share fails at the slow corners
      - High
      - Trip referred to a unit replica, on only while the share is high
      - CI row sat_trip_margin; CI row ramp; crossings
-     - Met at every corner and crossing; the ramp row misses at ff_hot (pending)
+     - Met at every corner with mismatch (1.097 at worst, CI run of 34f9034) and at every
+       crossing; the ramp row misses at ff_hot (37.6 mV, pending)
    * - T3
      - CI cannot finish in 120 minutes on two cores
      - High
@@ -129,14 +133,17 @@ figures are those of the README's results table, which names the run. "Crossings
        were rejected at ss_cold); droop runs 1.07 us; steady 5.07 us; ramp 3.8 us; the buffer
        and loop benches' sweeps refined only around the points they read
      - ``.ci/run`` prints signoff's CPU time; README records it with a 2-core estimate
-     - See the README for the figure of the last run
+     - 193.4 core-minutes of signoff CPU in the CI run of 34f9034 (about 97 minutes on two
+       cores); 0.9 core-minutes per simulated microsecond against 0.5 (pending
+       ``budget:ci_time``)
    * - T4
      - The phase margin will not survive extraction
      - High
      - Wire estimates on every net between blocks in the top (kept after drawing); 55 degrees
        on schematics
      - CI rows phase_margin, phase_margin_full with the extracted cells
-     - Met at 50; the extracted worst is under the 55-degree schematic aim (README)
+     - Met: 52.0 degrees extracted at worst (ff_cold, 40 uA, CI run of 34f9034); 59.8 on
+       schematics before the drawing
    * - T5
      - SAT reaches the register unsynchronised
      - High

@@ -52,57 +52,77 @@ and MID, which the controller reads only together with SAT, is clocked only whil
 
 ## Results
 
-Every figure comes from transistor-level ngspice on the schematics (no block is drawn yet), from
-the CI run of `.ci/run` on a clean clone of commit `9aa70c1` (signoff 1.6c, 2026-12-22), which ended SIGNOFF OPEN, unless
-the row says otherwise. Corners are tt (1.8 V, 27 C), ss at 1.62 V cold (-40 C) and hot (125 C),
-and ff at 1.98 V cold and hot; mismatch rows draw fixed-seed samples.
+Every figure below is from transistor-level ngspice with the OTA, the shunt buffer, PASSA and both
+comparator cells simulated from their C-only extraction and the ladder, the power unit and the
+clock buffer from their schematics (signoff prints this as "met on the schematic", since three
+cells have no layout), from the CI run of `.ci/run` on a clean clone of commit `34f9034`
+(signoff 1.6c, 2026-12-22), which ended SIGNOFF OPEN, unless the row says otherwise. Corners are
+tt (1.8 V, 27 C), ss at 1.62 V cold (-40 C) and hot (125 C), and ff at 1.98 V cold and hot;
+mismatch rows draw fixed-seed samples.
 
 | Row | Limit | Worst | Where | State |
 |---|---|---|---|---|
-| Droop at tt, VIN 1.62 V, every clock phase | <= 300 mV | 131.7 mV | tt, phase 0.25 | met |
-| Droop at every corner, VIN 1.62 V | <= 300 mV | 166.7 mV | ss_cold, phase 0.25 | met on schematics; extracted core pending |
-| Droop, stretch | <= 200 mV | 166.7 mV | ss_cold, phase 0.25 | met |
-| Recovery above 1.14 V (last crossing) | <= 150 ns | 131.9 ns | ff_cold, 1.98 V, phase 0 | met |
-| Settling within 12 mV of the final value | <= 600 ns | 194.4 ns | ff_cold, 1.98 V, phase 0 | met |
-| Static error, tt, both VIN ends, 4 samples | <= 36 mV | 22.1 mV | tt, 1.62 V, sample 3 | met |
-| Static error, every corner, 3 samples (project row) | <= 36 mV | 31.5 mV | ff_hot, sample 3 | met |
-| Controller shifts in 1 us of steady state | 0 | 20 | ff_cold, samples 2 and 3 | missed, pending |
-| VREG ripple in 1 us of steady state | <= 5 mV | 49.2 mV | ff_cold, sample 3 | missed, pending |
-| Phase margin, 40 uA to 1.5 mA of analog share | >= 50 deg | 51.1 deg | ss_hot, 500 uA | met |
-| Phase margin at 95% of the full share (project row) | >= 50 deg | 64.7 deg | ff_hot, 2.36 mA | met |
-| Buffer start-up from zero load | <= 1000 ns | 552 ns | ss_cold | met |
-| Quiescent current at 0.1 mA, tt | <= 200 uA | 175.9 uA | tt | met |
-| PSR at 1 MHz and 5 mA, stretch | >= 12 dB | 19.2 dB | ss_cold | met |
-| Unit current, VREG 1.2 V, VIN 1.62 V (project row) | >= 625 uA | 694 uA | ss_cold | met |
-| Model droop against the transistors | within 15% | none | | pending: no model yet |
-| Controller bench, flow, slack and routing | | none | | pending: not built |
-| Controller reset test in Icarus | 0 unknown | 0 | | met |
+| Droop at tt, VIN 1.62 V, every clock phase | <= 300 mV | 111.4 mV | tt phase=0.25 vdd=1.62 | met |
+| Droop at every corner, VIN 1.62 V | <= 300 mV | 152 mV | ss_cold phase=0.25 vdd=1.62 | met |
+| Droop, stretch | <= 200 mV | 152 mV | ss_cold phase=0.25 vdd=1.62 | met |
+| Recovery above 1.14 V (last crossing), both VIN ends | <= 150 ns | 55.95 ns | ss_cold phase=0.25 vdd=1.62 | met |
+| Settling within 12 mV of the final value, both VIN ends | <= 600 ns | 364.7 ns | ff_cold phase=0.5 vdd=1.62 | met |
+| Static error, tt, both VIN ends, 4 samples | <= 36 mV | 10.92 mV | tt vdd=1.98 sample 2 | met |
+| Static error, every corner, 3 samples (project row) | <= 36 mV | 26.28 mV | ff_hot sample 2 | met |
+| Controller shifts in 1 us of steady state, every corner, 3 samples | 0 | 0 | tt sample 1 | met |
+| VREG ripple in 1 us of steady state, every corner, 3 samples | <= 5 mV | 0.3867 mV | ss_hot sample 1 | met |
+| Phase margin, 40 uA to 1.5 mA of analog share | >= 50 deg | 51.98 deg | ff_cold ishare=4e-05 | met |
+| Phase margin at 95% of the full share (project row) | >= 50 deg | 65.57 deg | ff_hot atfull=1 | met |
+| Buffer start-up from zero load | <= 1000 ns | 610.5 ns | ss_cold | met |
+| Quiescent current at 0.1 mA, tt (transistors and the controller estimate) | <= 200 uA | 181.9 uA | tt | met |
+| PSR at 1 MHz and 5 mA, stretch | >= 12 dB | 12.73 dB | ss_cold | met |
+| Unit current, VREG 1.2 V, VIN 1.62 V, slow corners (project row) | >= 625 uA | 694.1 uA | ss_cold | met |
+| Error on the 0.1 to 10 mA ramp in 3 us (project row) | <= 36 mV | 37.58 mV | ff_hot | missed, pending |
+| SAT trip over 1.1 x (Iu + minimum share), both VIN ends, 3 samples (project row) | >= 1 | 1.097 | ss_cold vdd=1.62 sample 3 | met |
+| Full share over 1.1 x the SAT trip, both VIN ends, 3 samples (project row) | >= 1 | 1.197 | ff_cold vdd=1.98 sample 1 | met |
+| Controller reset test in Icarus | 0 unknown | 0 | tt | met |
+| Model droop, controller bench, controller flow (slack, routing) | | none | | pending: not built (issue 7) |
 
-The whole circuit regulates at tt. After the 0.2 to 5 mA step at VIN 1.62 V the droop is 111 to
-132 mV over the four clock phases, VREG is back above 1.14 V after 40 to 46 ns and within 12 mV of
-its final value after 89 to 100 ns. In steady state at tt the static error is 8.4 to 22.1 mV with
-mismatch over both VIN ends, with no shift and 0.32 to 0.34 mV of ripple, and the clocked
-comparators move the 1.2 V tap by -0.08 to -0.13 mV. The quiescent current at 0.1 mA is 175.9 uA:
-171.7 uA of transistors in the transient (comparators clocked, register gated) and 4.2 uA estimated
-for the controller from the kit's typical Liberty (its clock-gate latch and gate on the free clock,
-and the leakage of 71 cells after a plain Yosys mapping). The bench's 1.3 V reference supplies
-14.7 uA to the ladder and its bias source 10 uA; neither is counted.
+Rows not yet met or built: the ramp row misses at ff_hot (listed in `signoff/pending` with three
+recorded attempts); the loop model, the controller's bench and its OpenROAD flow are not built
+(issue 7), so their rows stand in `signoff/pending`.
 
-PSR is measured in a transient with a 20 mV, 1 MHz tone on VIN at 5 mA, units as the controller
-left them: 19.2 dB (ss_cold) to 26.7 dB (ff_cold), 23.6 dB at tt.
+After the 0.2 to 5 mA step at VIN 1.62 V the droop is 95 to 111 mV at tt over the four clock
+phases and 152 mV at worst (ss_cold, phase 0.25); VREG is back above 1.14 V within 56 ns and within
+12 mV of its final value within 365 ns (ff_cold, phase 0.5). In steady state the static error is
+5.3 to 10.9 mV at tt with mismatch over both VIN ends and at most 26.3 mV at any corner (ff_hot,
+where the analog band sits lowest); no run shifts a unit in its watch windows and the ripple is
+at most 0.39 mV. The quiescent current at 0.1 mA is 181.9 uA: 168.7 uA of transistors in the
+transient (comparators clocked, MID idle, register gated) and 13.2 uA estimated for the controller
+from the kit's typical Liberty (its two synchroniser flip-flops, clock-gate latch and gate on the
+free clock, and the leakage of its cells). The bench's 1.3 V reference supplies 14.7 uA to the
+ladder and its bias source 10 uA; neither is counted. PSR at 1 MHz and 5 mA is 12.7 dB (ss_cold)
+to 25.9 dB.
 
 ### Analog loop
 
-Phase margin in degrees and unity-gain frequency in MHz from the `loop` bench (controller in reset,
-units off, Tian probe at the OTA's input), and the margin at 95% of each corner's own full share:
+Phase margin in degrees and unity-gain frequency in MHz from the `loop` bench (controller in
+reset, units off, Tian probe at the OTA's input, extracted cells with the top's wire loads), and
+the margin at 95% of each corner's own full share, from the same CI run:
 
 | Corner | 40 uA | 150 uA | 500 uA | 1.5 mA | 95% of full share |
 |---|---|---|---|---|---|
-| tt | 52.6 / 6.1 | 55.3 / 14.0 | 51.5 / 27.9 | 55.3 / 34.5 | 76.1 at 2.32 mA |
-| ss_cold | 54.6 / 6.8 | 56.5 / 15.3 | 54.5 / 27.7 | 71.4 / 15.9 | 78.4 at 1.60 mA |
-| ss_hot | 63.4 / 3.3 | 57.7 / 10.2 | 51.1 / 22.7 | 54.9 / 28.4 | 69.6 at 2.21 mA |
-| ff_cold | 57.4 / 6.9 | 59.9 / 15.5 | 56.5 / 30.2 | 60.5 / 35.4 | 79.0 at 2.20 mA |
-| ff_hot | 66.0 / 3.2 | 61.0 / 10.0 | 53.5 / 23.4 | 53.0 / 32.9 | 64.7 at 2.36 mA |
+| tt | 56.0 / 4.4 | 60.3 / 10.5 | 54.7 / 21.0 | 55.6 / 27.0 | 65.7 at 2.52 mA |
+| ss_cold | 61.0 / 5.1 | 61.1 / 12.8 | 54.7 / 22.3 | 61.3 / 20.3 | 77.6 at 1.84 mA |
+| ss_hot | 67.8 / 2.4 | 65.1 / 7.1 | 61.3 / 14.7 | 65.4 / 16.9 | 67.0 at 1.77 mA |
+| ff_cold | 52.0 / 5.8 | 58.9 / 13.6 | 53.9 / 24.9 | 53.0 / 33.9 | 68.4 at 2.99 mA |
+| ff_hot | 60.9 / 2.8 | 64.2 / 6.9 | 60.9 / 15.6 | 63.1 / 20.4 | 65.6 at 2.13 mA |
+
+The architecture asks 55 degrees on schematics with the top's wire estimates; the extracted
+worst is 52.0 degrees (ff_cold, 40 uA); the schematic worst was 59.8 degrees in the runs of
+the corners before the drawing (`signoff sim ... loop`, schematic configuration), above the row's 50.
+
+### No chattering (C1)
+
+The `buffer` bench prints, per corner, VIN end and mismatch sample, the unit current Iu, the SAT
+trip and the loop's full share. In the CI run, with three samples at each of the five corners
+and both VIN ends, the trip is at least 1.097 times 1.1 x (Iu + minimum share) and the full
+share at least 1.197 times 1.1 x the trip. No steady run shifts a unit in its 1 us windows.
 
 ### Unit current table
 
@@ -118,29 +138,41 @@ One `kumrel_unit` (W = 11, L = 0.15, ten fingers) from the `unit` bench, run wit
 | ff_hot (1.98 V) | 1950 / 2033 | 997 / 1094 | 1950 / 2033 |
 
 The weakest unit, 694 uA at ss_cold and 1.62 V, carries a sixteenth of 10 mA with 11% to spare;
-the strongest is 2.8 times that. The buffer's full share is capped by its transconductor's tail
-from the bias current, and the `buffer` bench measured it at 1.73 to 3.11 mA over the corners and
-VIN ends, 1.33 to 3.10 times the unit current there (nominal, no mismatch), with the loop stable
-at 95% of it. On that reading the gate-low rail of the units is not needed for stability. It is
-one of two fixes for the limit cycle at ff_cold below: with mismatch the full share there falls to
-2.05 mA, near the 1.75 mA unit, and SAT trips below one unit's current.
+the strongest is 2.8 times that. SAT is referred to a one-finger replica of this unit, so its trip
+follows the unit over corners (C1 above); the units' gate-low rail of design review R4 was not
+needed.
+
+### Corner crossings
+
+`make crossings` runs each block's shortest bench once at the crossings that the five corners
+leave out (ss cold at 1.98 V, ff hot at 1.62 V, sf and fs at both VIN ends, ss and ff against the
+opposite resistor and capacitor corner), on the schematics, outside CI; `doc/crossings.md` holds
+the table. Three figures miss there and are listed in `signoff/pending` under `crossing:`: no
+loop at 1.5 mA of share at ss cold with low resistors, and a minimum share above 40 uA (with a
+start-up of 2355 ns) at ff hot with high resistors. The table's loop and start-up figures ran with
+the harness at RELTOL 5e-3, since rejected; those two crossings ran again at 2e-3
+(`signoff sim crossings/kumrel_crossings.toml loop startup --corner C`) with the same figures.
 
 ### Known misses
 
-- At ff_cold with mismatch, the controller chatters at 10 mA: SAT adds a unit when the analog
-  share passes its trip point (61 to 72% of the full share there), the unit is larger than the share
-  it relieves, VREG climbs through 1.22 V and HI sheds the unit again, every 100 ns. Both chattering
-  rows are in `signoff/pending` until SAT is referred to a unit's current or the units' current is
-  capped at the strong corners.
-- Block budgets of the plan that are not met (OTA offset and gain, the analog band's width, SAT's
-  trip point, the comparators' current) are listed in `signoff/pending` under `budget:`.
+- The slow ramp row misses at ff_hot: 37.6 mV against 36 (`signoff/pending`, three attempts in
+  `doc/failures.md`).
+- The crossings above.
+- Block budgets of the plan that are not met (OTA offset and gain, the analog band's width, the
+  comparators' current, zone exits after the step, CI per simulated microsecond) are listed in
+  `signoff/pending` under `budget:`.
 
 ### Simulation time
 
-The whole-circuit droop deck costs 0.89 core-minutes per simulated microsecond at tt and at
-ss_cold (CPU time of one run of 1.92 us, `signoff sim ... droop` on 2026-12-22), against a target
-of 0.7. The whole `.ci/run` took 2412 s (40 minutes) on 8 cores, over the 30-minute aim; most of it is
-the 23 runs of the steady bench, 9.7 us each.
+`.ci/run` on the clean clone of `34f9034` (8 cores) took 1573 s; signoff's runs took 11605 s of
+CPU (193.4 core-minutes: 11546.6 s user, 58.2 s system), printed by `make test` as "signoff CPU".
+On a 2-core machine that is about 97 minutes of signoff, inside the 120-minute limit with 23
+minutes to spare; the rest of `.ci/run` (the controller's builds, the layouts, the tests) takes
+under a minute. By bench (sums of each run's time): steady 107.9 core-minutes (23 runs of
+5.07 us), droop 39.9 (40 runs of about 1.07 us), ramp 17.4, supply rejection 12.0, buffer 9.8,
+loop 4.0, the rest 1.7. The whole-circuit decks cost about 0.9 core-minutes per simulated
+microsecond with eight runs sharing the machine, against the plan's 0.5 (pending
+`budget:ci_time`). How each setting was chosen and checked is in `doc/failures.md` ("CI time").
 
 ## Running it
 
@@ -151,7 +183,10 @@ is listed in `signoff/pending`.
 
 ```
 make            # builds the controller and prints the droop at tt, every clock phase, VIN 1.62 V
-make test       # what CI runs: the controller build, the measurement tests and signoff run
+make layout     # draws the five cells into build/layout/ with Magic
+make test       # what CI runs: controller build and synthesis, layout, measurement tests, and
+                # signoff run on every configuration in signoff/ with its CPU time
+make crossings  # the corner crossings, outside CI, into doc/crossings.md
 ```
 
 `.ci/run` installs what it needs, runs `make test`, then prints `signoff/pending` and its own run

@@ -272,4 +272,6 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
   20 mV steps and then in 1 mV steps over 50 mV around SAT's trip and the 0.1 mA share: 47 s a
   run, SAT's trip 2.3071 against 2.3015 mA (the 2 mV steps' interpolation) at ff_cold, 1.98 V.
 - **The first CI run with the drawn cells.** 262 core-minutes: steady 117, buffer 48, droop 45,
-  ramp 25, loop 15, supply rejection 11 (sums of each bench's runs).
+  ramp 25, loop 15, supply rejection 11 (sums of each bench's runs). After the changes above, the
+  CI run of 34f9034 took 193.4 core-minutes: steady 107.9, droop 39.9, ramp 17.4, supply
+  rejection 12.0, buffer 9.8, loop 4.0.
