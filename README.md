@@ -166,13 +166,16 @@ the harness at RELTOL 5e-3, since rejected; those two crossings ran again at 2e-
 
 `.ci/run` on the clean clone of `34f9034` (8 cores) took 1573 s; signoff's runs took 11605 s of
 CPU (193.4 core-minutes: 11546.6 s user, 58.2 s system), printed by `make test` as "signoff CPU".
-On a 2-core machine that is about 97 minutes of signoff, inside the 120-minute limit with 23
-minutes to spare; the rest of `.ci/run` (the controller's builds, the layouts, the tests) takes
-under a minute. By bench (sums of each run's time): steady 107.9 core-minutes (23 runs of
-5.07 us), droop 39.9 (40 runs of about 1.07 us), ramp 17.4, supply rejection 12.0, buffer 9.8,
-loop 4.0, the rest 1.7. The whole-circuit decks cost about 0.9 core-minutes per simulated
-microsecond with eight runs sharing the machine, against the plan's 0.5 (pending
-`budget:ci_time`). How each setting was chosen and checked is in `doc/failures.md` ("CI time").
+The same benches on a clean clone of `8d25c00` (which changed only documents) took 1652 s and
+12048 s of CPU (200.8 core-minutes): with eight runs sharing the machine the CPU time moves by
+about 4% from run to run, and it sits at the 200 core-minute limit, not under it with margin
+(pending `budget:ci_time`). On a 2-core machine that is about 97 to 100 minutes of signoff,
+inside the 120-minute limit; the rest of `.ci/run` (the controller's builds, the layouts, the
+tests) takes under a minute. By bench in the run of `34f9034` (sums of each run's time): steady
+107.9 core-minutes (23 runs of 5.07 us), droop 39.9 (40 runs of about 1.07 us), ramp 17.4, supply
+rejection 12.0, buffer 9.8, loop 4.0, the rest 1.7. The whole-circuit decks cost about 0.9
+core-minutes per simulated microsecond with eight runs sharing the machine, against the plan's
+0.5. How each setting was chosen and checked is in `doc/failures.md` ("CI time").
 
 ## Running it
 
