@@ -1,6 +1,8 @@
 * KUMREL steady state at 10, 2 and 0.1 mA: 10 mA reached from below, 2 and 0.1 mA from above
+
 * INCLUDE
 .include $ROOT/tb/harness.spice
+
 * PARAMETERS
 * From the operating point at 0.1 mA the load ramps to 10 mA in 0.3 us, so SAT and LO add the
 * units from below (the case of the SAT and HI limit cycle, C1); 2 and 0.1 mA are then reached
@@ -36,7 +38,8 @@ ILOAD vload 0 PWL(0 0.1m {t1} 0.1m {t2} 10m {t3} 10m {t4} 2m {t5} 2m {t6} 0.1m)
 
 .control
 * Tap shift: the clocked T120 over the last 1 us at 0.1 mA against its unclocked value at the
-* operating point
+* operating point. MID is idle there (SAT low), so this is LO's and HI's share of the shift; the
+* ladder bench holds SAT high for MID's kickback on T120 as well
 op
 let t120_idle = v(xdut.t120)
 set t120_idle = "$&t120_idle"
