@@ -133,9 +133,10 @@ figures are those of the README's results table, which names the run. "Crossings
        were rejected at ss_cold); droop runs 1.07 us; steady 5.07 us; ramp 3.8 us; the buffer
        and loop benches' sweeps refined only around the points they read
      - ``.ci/run`` prints signoff's CPU time; README records it with a 2-core estimate
-     - Open: 193.4 core-minutes of signoff CPU in the CI run of 34f9034 and 200.8 in the run
-       of 8d25c00 (same benches): at the limit (about 100 minutes on two cores); 0.9
-       core-minutes per simulated microsecond against 0.5 (pending ``budget:ci_time``)
+     - Open: 193.4 to 210.8 core-minutes of signoff CPU in four CI runs of the same benches
+       (34f9034 to bd4b636), over the 200 limit in three (97 to 105 minutes on two cores);
+       0.9 to 1.0 core-minutes per simulated microsecond against 0.5 (pending
+       ``budget:ci_time``)
    * - T4
      - The phase margin will not survive extraction
      - High

@@ -55,8 +55,9 @@ and MID, which the controller reads only together with SAT, is clocked only whil
 Every figure below is from transistor-level ngspice with the OTA, the shunt buffer, PASSA and both
 comparator cells simulated from their C-only extraction and the ladder, the power unit and the
 clock buffer from their schematics (signoff prints this as "met on the schematic", since three
-cells have no layout), from the CI run of `.ci/run` on a clean clone of commit `34f9034`
-(signoff 1.6c, 2026-12-22), which ended SIGNOFF OPEN, unless the row says otherwise. Corners are
+cells have no layout), from the CI run of `.ci/run` on a clean clone of commit `bd4b636`
+(signoff 1.6c, 2026-12-22), which ended SIGNOFF OPEN, unless the row says otherwise; the run of
+`34f9034`, with the same circuits and benches, gave the same figures. Corners are
 tt (1.8 V, 27 C), ss at 1.62 V cold (-40 C) and hot (125 C), and ff at 1.98 V cold and hot;
 mismatch rows draw fixed-seed samples.
 
@@ -103,7 +104,8 @@ to 25.9 dB.
 
 Phase margin in degrees and unity-gain frequency in MHz from the `loop` bench (controller in
 reset, units off, Tian probe at the OTA's input, extracted cells with the top's wire loads), and
-the margin at 95% of each corner's own full share, from the same CI run:
+the margin at 95% of each corner's own full share, from the CI run of `34f9034` (the same figures
+in the run of `bd4b636`):
 
 | Corner | 40 uA | 150 uA | 500 uA | 1.5 mA | 95% of full share |
 |---|---|---|---|---|---|
@@ -164,18 +166,24 @@ the harness at RELTOL 5e-3, since rejected; those two crossings ran again at 2e-
 
 ### Simulation time
 
-`.ci/run` on the clean clone of `34f9034` (8 cores) took 1573 s; signoff's runs took 11605 s of
-CPU (193.4 core-minutes: 11546.6 s user, 58.2 s system), printed by `make test` as "signoff CPU".
-The same benches on a clean clone of `8d25c00` (which changed only documents) took 1652 s and
-12048 s of CPU (200.8 core-minutes): with eight runs sharing the machine the CPU time moves by
-about 4% from run to run, and it sits at the 200 core-minute limit, not under it with margin
-(pending `budget:ci_time`). On a 2-core machine that is about 97 to 100 minutes of signoff,
-inside the 120-minute limit; the rest of `.ci/run` (the controller's builds, the layouts, the
-tests) takes under a minute. By bench in the run of `34f9034` (sums of each run's time): steady
-107.9 core-minutes (23 runs of 5.07 us), droop 39.9 (40 runs of about 1.07 us), ramp 17.4, supply
-rejection 12.0, buffer 9.8, loop 4.0, the rest 1.7. The whole-circuit decks cost about 0.9
-core-minutes per simulated microsecond with eight runs sharing the machine, against the plan's
-0.5. How each setting was chosen and checked is in `doc/failures.md` ("CI time").
+signoff's CPU time, printed by `make test` as "signoff CPU", in four `.ci/run` runs on clean
+clones with the same circuits and benches (8 cores, eight runs sharing the machine):
+
+| Commit | `.ci/run` wall time | signoff CPU |
+|---|---|---|
+| `34f9034` | 1573 s | 11605 s, 193.4 core-minutes |
+| `8d25c00` | 1652 s | 12048 s, 200.8 core-minutes |
+| `86192b2` | 1650 s | 12268 s, 204.5 core-minutes |
+| `bd4b636` | 1701 s | 12648 s, 210.8 core-minutes |
+
+The CPU time moves by up to 9% from run to run, and three of the four runs are over the
+200 core-minute limit (pending `budget:ci_time`). On a 2-core machine that is about 97 to 105
+minutes of signoff, inside the 120-minute limit; the rest of `.ci/run` (the controller's builds,
+the layouts, the tests) takes under a minute. By bench in the run of `bd4b636` (sums of each
+run's time): steady 117.2 core-minutes (23 runs of 5.07 us), droop 43.7 (40 runs of about
+1.07 us), ramp 19.7, supply rejection 12.7, buffer 11.0, loop 4.0, the rest 0.9. The
+whole-circuit decks cost about 0.9 to 1.0 core-minutes per simulated microsecond with eight runs
+sharing the machine, against the plan's 0.5. How each setting was chosen and checked is in `doc/failures.md` ("CI time").
 
 ## Running it
 

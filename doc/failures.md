@@ -275,5 +275,7 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
   ramp 25, loop 15, supply rejection 11 (sums of each bench's runs). After the changes above, the
   CI run of 34f9034 took 193.4 core-minutes: steady 107.9, droop 39.9, ramp 17.4, supply
   rejection 12.0, buffer 9.8, loop 4.0. The next CI run, of 8d25c00 with the same benches, took
-  200.8: the CPU time of eight runs sharing the machine moves by about 4%, so the figure sits at
-  the limit (open, `budget:ci_time`).
+  200.8, and the runs of 86192b2 and bd4b636 (documents and comments only) 204.5 and 210.8: the
+  CPU time of eight runs sharing the machine moves by up to 9%, and the benches sit over the
+  limit in most runs (open, `budget:ci_time`). The next cut is the steady deck, 117 of the
+  210 core-minutes.
