@@ -93,8 +93,9 @@ figures are those of the README's results table, which names the run. "Crossings
      - ``steady`` approached every load from below, so the upper edge of the static error was
        never measured
      - Medium
-     - ``steady`` reaches 2 and 0.1 mA from above (0.1 to 10, then 2, then 0.1 mA); 10 mA from
-       below; the ramp bench crosses 2 mA from below
+     - ``steady`` reaches 2 mA from above (0.1 to 10, then 2 mA) and 10 mA from below; 0.1 mA is
+       watched at the operating point, the all-units-off state that 0.1 mA from above ends in; the
+       ramp bench crosses 2 mA from below
      - CI rows static_error, static_error_corners, no_chatter_shifts, no_chatter_ripple
      - Fixed
    * - S2

@@ -5,9 +5,9 @@
 
 * PARAMETERS
 .param phase = 0
-* The step lands 200 ns after reset release, plus the phase within the clock period
+* The step lands 100 ns after reset release, plus the phase within the clock period
 .param offset = {phase}
-.param tstep = {220n + offset*tclk}
+.param tstep = {120n + offset*tclk}
 .param tstop = {tstep + 0.85u}
 .csparam tstop = {tstop}
 

@@ -12,7 +12,7 @@ from waveform import WaveformError, default_path, fail, read_waveform, report
 VTARGET = 1.2
 FLAT_TOLERANCE = 0.01
 FLAT_FLOOR = 1e-9
-FLAT_MIN = 1.2e-6
+FLAT_MIN = 1.05e-6
 STILL_TOLERANCE = 0.001
 WINDOW = 1e-6
 BIN = 5e-9
@@ -20,7 +20,7 @@ WINDOW_SAMPLES_MIN = 10
 
 
 def flat_stretches(time, load):
-    """(start, end) times of every stretch where the load stays within 1% for 1.2 us or more."""
+    """(start, end) times of every stretch where the load stays within 1% for 1.05 us or more."""
     # Stretches are found on 5 ns bins, each holding its sample minimum and maximum.
     edges = np.arange(time[0], time[-1] + BIN, BIN)
     first = np.searchsorted(time, edges[:-1], side="left")

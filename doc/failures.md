@@ -279,3 +279,30 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
   CPU time of eight runs sharing the machine moves by up to 9%, and the benches sit over the
   limit in most runs (open, `budget:ci_time`). The next cut is the steady deck, 117 of the
   210 core-minutes.
+- **Truncation tolerance.** ngspice lowers TRTOL from 7 to 1 in any circuit with XSPICE devices
+  (the controller's bridges), so `.options trtol` does nothing here (the steady deck at tt kept
+  every time point with trtol 10 and 14); `set xtrtol=N` overrides it. The steady deck at tt with
+  xtrtol 2, 4 and 7 took 19%, 30% and 37% fewer points with equal figures at 2 and 4, but 7 made
+  41 shifts at 10 mA; at ss_cold, xtrtol 2 made HI decide high with VREG at 1.194 V (25 mV below
+  T122) one clock after a stretch of correct decisions, and units went 1, 2, 1, 2 at 2 mA
+  (7 shifts, 11.4 mV of ripple), the same failure as RELTOL 3e-3. Rejected: the harness keeps
+  ngspice's TRTOL of 1. HI's decision at ss_cold is sensitive to the simulator's tolerance, which
+  a comparator with 25 mV of overdrive should not be; its cause (a dynamic offset of the drawn
+  fine comparator at ss_cold is the first suspect) is not found yet. `method=gear` took 36% more
+  points than the trapezoidal rule at tt and ss_cold. Rejected.
+- **Supply rejection, one period.** Watching one period of the 1 MHz tone instead of two, from
+  0.75 us, gave 20.95 against 20.91 dB at tt but 9.45 dB at ss_cold: a unit moved (6 to 7) inside
+  the one-period window, where the two-period run's window starts after it. Rejected; the deck
+  keeps two periods.
+- **Steady loads, second pass.** 0.1 mA is now watched first, from the operating point (every
+  unit off, the state that 0.1 mA reached from above ends in: one unit carries at least 0.69 mA
+  at 1.2 V, so none can stay on under HI's trip), then 10 mA from below and 2 mA from above, each
+  with 0.3 us to settle: in the 23 runs of the CI run of bd4b636 the last unit moved at most
+  181 ns after the ramp to 10 mA and 91 ns after the ramp down to 2 mA. 4.2 us instead of
+  5.07 us; `steady.py` takes load stretches of 1.05 us or more. At tt: static error 8.45 against
+  8.51 mV, ripple 0.26 against 0.17 mV (the 0.1 mA window now holds VREG's 0.2 mV drift after
+  the comparators start); at ss_cold 6.55 against 6.43 mV and 0.32 against 0.29 mV; at ss_hot
+  13.35 mV; at tt, 1.62 V, 4 samples: 5.25 to 7.23 mV (5.30 to 7.31 in the CI run), no shift.
+- **Droop, pre-step time.** The step lands 100 ns after reset release instead of 200 ns: droop
+  95.35, 111.34, 106.02 and 100.70 mV at tt, phases 0 to 0.75 (95.39, 111.38, 106.06 and
+  100.73 mV before).
