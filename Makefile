@@ -62,6 +62,14 @@ crossings: rtl
 	python3 tools/crossings_table.py crossings/kumrel_crossings.toml $(BUILD)/crossings/spec/values.csv doc/crossings.md \
 		&& exit $$status
 
+# SWEEP ACROSS ONE UNIT STEP (outside CI; design review R1)
+# 8.5 to 10 mA in 4 us at the slow corners (VIN 1.62 V), where a saturated share would park VREG
+.PHONY: sweep
+sweep: rtl
+	status=0; for corner in ss_hot ss_cold; do \
+		signoff sim signoff/kumrel.toml sweep --corner $$corner --samples 0 --out $(BUILD)/sweep_$$corner || status=1; \
+	done; exit $$status
+
 # WHOLE CIRCUIT
 # The main job: droop after the 0.2 to 5 mA step at tt, every clock phase, VIN 1.62 V
 .PHONY: all droop test

@@ -25,10 +25,12 @@ figures are those of the README's results table, which names the run. "Crossings
      - The buffer's SAT flag; the controller adds a unit when the synchronised SAT and MID have
        held 8 cycles
      - CI rows static_error, static_error_corners, ramp (project row: 0.1 to 10 mA in 3 us);
-       reset bench (SAT add after K cycles)
+       reset bench (SAT add after K cycles); ``make sweep`` (8.5 to 10 mA in 4 us at ss_hot and
+       ss_cold, VIN 1.62 V, outside CI)
      - Built. Static error met at every corner with mismatch. The ramp row misses at ff_hot
-       (listed in ``signoff/pending`` with its three recorded attempts). The sweep across one
-       unit step near 10 mA is not built (pending)
+       (listed in ``signoff/pending`` with its three recorded attempts). The sweep across the
+       unit steps near 10 mA stays within 15.0 mV of 1.2 V at ss_hot (10 to 11 units) and 9.7 mV
+       at ss_cold (11 to 14 units), against 36 mV (``make sweep``, on 20e9529's circuits)
    * - R2
      - MID on the gated clock gives the first step of an excursion a stale direction
      - Medium

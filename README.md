@@ -52,6 +52,8 @@ and MID, which the controller reads only together with SAT, is clocked only whil
 
 ## Results
 
+The datasheet, with every row's source, the noise estimate and the main curves, is `doc/datasheet.md`.
+
 Every figure below is from transistor-level ngspice with the OTA, the shunt buffer, PASSA and both
 comparator cells simulated from their C-only extraction and the ladder, the power unit and the
 clock buffer from their schematics (signoff prints this as "met on the schematic", since three
@@ -155,6 +157,14 @@ start-up of 2355 ns) at ff hot with high resistors. The table's loop and start-u
 the harness at RELTOL 5e-3, since rejected; those two crossings ran again at 2e-3
 (`signoff sim crossings/kumrel_crossings.toml loop startup --corner C`) with the same figures.
 
+### Sweep across one unit step
+
+`make sweep` (outside CI) takes the load from 8.5 to 10 mA in 4 us at ss_hot and ss_cold, VIN
+1.62 V, after reaching 8.5 mA from below: the case of design review R1, where a saturated analog
+share could park VREG between 1.14 and 1.2 V. On the circuits of 20e9529, VREG stayed within
+15.0 mV of 1.2 V at ss_hot (10 to 11 units) and 9.7 mV at ss_cold (11 to 14 units), against the
+static error's 36 mV.
+
 ### Known misses
 
 - The slow ramp row misses at ff_hot: 37.6 mV against 36 (`signoff/pending`, three attempts in
@@ -198,6 +208,7 @@ make layout     # draws the five cells into build/layout/ with Magic
 make test       # what CI runs: controller build and synthesis, layout, measurement tests, and
                 # signoff run on every configuration in signoff/ with its CPU time
 make crossings  # the corner crossings, outside CI, into doc/crossings.md
+make sweep      # the slow sweep across one unit step near 10 mA at the slow corners (R1), outside CI
 ```
 
 `.ci/run` installs what it needs, runs `make test`, then prints `signoff/pending` and its own run
