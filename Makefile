@@ -35,6 +35,60 @@ ctrl-reset:
 	iverilog -g2012 -Wall -Wno-timescale -o $(SCRATCH)/ctrl_reset.vvp tb/ctrl/kumrel_ctrl_reset_tb.sv rtl/kumrel_ctrl.sv
 	vvp -n $(SCRATCH)/ctrl_reset.vvp
 
+# CONTROLLER BENCH AGAINST THE MODEL
+# Verilator replays per-cycle traces through the RTL. The bench is first run on a planted
+# mismatch, which must count failures, and on a garbled trace, which must be refused. The
+# model's five traces are generated at tt when the model is there; the trace written from the
+# stepping rules in tests/cases is always replayed.
+CTRL_BENCH := $(SCRATCH)/ctrl_bench
+CTRL_SCENARIOS := droop shed sat_hold zone reset
+MODEL := model/kumrel.py
+MODEL_PARAMS := tests/cases/model_params_tt.json
+
+.PHONY: ctrl-bench ctrl-flow
+
+ctrl-bench:
+	rm -rf $(CTRL_BENCH)
+	mkdir -p $(CTRL_BENCH)
+	verilator --binary --timing --no-sched-zero-delay -Wall -j 1 --top-module kumrel_ctrl_bench_tb \
+		-Mdir $(CTRL_BENCH)/obj -o bench tb/ctrl/kumrel_ctrl_bench_tb.sv rtl/kumrel_ctrl.sv \
+		> $(CTRL_BENCH)/build.log 2>&1 || { cat $(CTRL_BENCH)/build.log; exit 1; }
+	echo tests/cases/ctrl_trace_mismatch.csv > $(CTRL_BENCH)/mismatch.txt
+	$(CTRL_BENCH)/obj/bench +verilator+quiet +traces=$(CTRL_BENCH)/mismatch.txt > $(CTRL_BENCH)/mismatch.log 2>&1; \
+		grep -q '^failures = [1-9]' $(CTRL_BENCH)/mismatch.log \
+		|| { cat $(CTRL_BENCH)/mismatch.log; echo "ctrl-bench: the planted mismatch trace passed" >&2; exit 1; }
+	echo tests/cases/ctrl_trace_garbled.csv > $(CTRL_BENCH)/garbled.txt
+	! $(CTRL_BENCH)/obj/bench +verilator+quiet +traces=$(CTRL_BENCH)/garbled.txt > $(CTRL_BENCH)/garbled.log 2>&1 \
+		|| { echo "ctrl-bench: the garbled trace was not refused" >&2; exit 1; }
+	: > $(CTRL_BENCH)/traces.txt
+	if [ -f $(MODEL) ]; then \
+		test -f $(MODEL_PARAMS) || { echo "ctrl-bench: $(MODEL_PARAMS) is missing" >&2; exit 1; }; \
+		for scenario in $(CTRL_SCENARIOS); do \
+			python3 $(MODEL) trace --params $(MODEL_PARAMS) --scenario $$scenario \
+				--out $(CTRL_BENCH)/$$scenario.csv || exit 1; \
+			test -s $(CTRL_BENCH)/$$scenario.csv \
+				|| { echo "ctrl-bench: the model wrote no $$scenario trace" >&2; exit 1; }; \
+			echo $(CTRL_BENCH)/$$scenario.csv >> $(CTRL_BENCH)/traces.txt; \
+		done; \
+	else \
+		echo "ctrl-bench: $(MODEL) is not built, so no model trace is replayed"; \
+	fi
+	echo tests/cases/ctrl_trace_rules.csv >> $(CTRL_BENCH)/traces.txt
+	$(CTRL_BENCH)/obj/bench +verilator+quiet +traces=$(CTRL_BENCH)/traces.txt
+
+# CONTROLLER FLOW
+# The stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners; the figures are read from
+# the routed design's timing report, the detailed router's DRC report and its antenna check
+CTRL_FLOW := $(SCRATCH)/flow
+CTRL_FLOW_REPORTS := $(CTRL_FLOW)/reports/sky130hd/kumrel_ctrl/kumrel
+CTRL_FLOW_LOGS := $(CTRL_FLOW)/logs/sky130hd/kumrel_ctrl/kumrel
+
+ctrl-flow:
+	rm -rf $(CTRL_FLOW)
+	flow/kumrel_ctrl_flow.sh $(CTRL_FLOW)
+	python3 tools/ctrl_flow.py $(CTRL_FLOW_REPORTS)/kumrel_timing.rpt $(CTRL_FLOW_REPORTS)/5_route_drc.rpt \
+		$(CTRL_FLOW_LOGS)/5_2_route.log
+
 # LAYOUT
 # One Magic script a drawn cell, each writing build/layout/CELL.mag from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -51,6 +105,41 @@ $(BUILD)/layout/%.mag: layout/%.tcl
 # MEASUREMENT CODE
 test-tools:
 	OPENBLAS_NUM_THREADS=1 python3 -m pytest -q -p no:cacheprovider tests
+
+# DATASHEET CURVES (outside CI)
+# Droop at tt and at the droop row's worst corner, loop gain at 40 uA and the full share, the unit
+# table and the output noise estimate, run into build/datasheet; the PNGs go to doc/plots/.
+# The worst corners are read from the values of a sign-off run (VALUES).
+VALUES ?= $(BUILD)/signoff/kumrel/spec/values.csv
+.PHONY: datasheet-plots
+datasheet-plots: rtl layout
+	python3 -m pip install --quiet --disable-pip-version-check numpy matplotlib
+	python3 tools/datasheet_plots.py --values $(VALUES) --out $(BUILD)/datasheet --plots doc/plots
+
+# LOOP MODEL STUDIES (outside CI)
+# The model bench at the five corners and both VIN ends, then each study writes doc/model_NAME.md
+# and doc/plots/model_NAME.png, misses too, and fails if any case missed or could not run
+MODEL_RUNS := $(BUILD)/model_corners
+MODEL_TT := tests/cases/model_params_tt.json
+.PHONY: model-corners model-stability model-limit-cycle model-itae model-static model-studies
+
+model-corners:
+	signoff sim signoff/kumrel.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.62,1.98 \
+		--at phase=0 --samples 0 -j 2 --out $(MODEL_RUNS)
+
+model-stability:
+	OPENBLAS_NUM_THREADS=1 python3 model/studies.py stability --params $(MODEL_TT)
+
+model-limit-cycle:
+	OPENBLAS_NUM_THREADS=1 python3 model/studies.py limit_cycle --params $(MODEL_TT)
+
+model-itae: model-corners
+	OPENBLAS_NUM_THREADS=1 python3 model/studies.py itae --runs $(MODEL_RUNS)
+
+model-static: model-corners
+	OPENBLAS_NUM_THREADS=1 python3 model/studies.py static --runs $(MODEL_RUNS)
+
+model-studies: model-stability model-limit-cycle model-itae model-static
 
 # CORNER CROSSINGS (outside CI)
 # Each block's shortest bench at the crossings the sign-off corners leave out; the table is

@@ -20,11 +20,13 @@ XHI VIN VSS clk_int VREG t122 hi hi_b kumrel_comparator_fine
 XCKPIN VSS clk_int VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CONTROLLER
-* Bridges switch at VIN/2. The 1 ns output delay stands for the clock-to-gate path until
-* the controller's flow times it.
+* Bridges switch at VIN/2. The 2.5 ns output delay is the controller's clock-to-en path (R6):
+* the routed controller (make ctrl-flow, stock OpenROAD flow, 5% derate) gives CLK fall to en
+* 2.05 to 2.46 ns at the slow Liberty corner and 0.73 to 0.90 ns at the fast one. The deck cannot
+* tell the process corner, so every corner takes the slow figure, the one that binds the droop.
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
-.model ctrl d_cosim simulation="$ROOT/build/kumrel_ctrl.so" delay=1n
+.model ctrl d_cosim simulation="$ROOT/build/kumrel_ctrl.so" delay=2.5n
 ACTRL_IN [clk_int RST_N lo mid hi sat] [clk_d rst_n_d lo_d mid_d hi_d sat_d] ctrl_in
 ACTRL [clk_d rst_n_d lo_d mid_d hi_d sat_d]
 + [en15_d en14_d en13_d en12_d en11_d en10_d en9_d en8_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d] ctrl

@@ -65,10 +65,14 @@ figures are those of the README's results table, which names the run. "Crossings
    * - R6
      - The co-simulated controller is too ideal
      - Medium
-     - Bridges at VIN/2 with explicit delays, 1 ns output delay, clock-pin load; the
-       controller's gated-state current added to the quiescent figure
-     - Top netlist; CI row quiescent (ctrl_iq_ua)
-     - Built; the flow's per-corner delay waits for the controller's flow (issue 7)
+     - Bridges at VIN/2 with explicit delays, clock-pin load; the controller's gated-state
+       current added to the quiescent figure; the output delay is the routed controller's CLK
+       fall to en, 2.05 to 2.46 ns at the slow Liberty corner and 0.73 to 0.90 ns at the fast
+       one (``make ctrl-flow``), taken as 2.5 ns at every corner since a deck cannot tell the
+       process corner
+     - Top netlist; CI rows quiescent (ctrl_iq_ua), droop and every whole-circuit row with the
+       2.5 ns delay; CI rows ctrl_setup_slack, ctrl_hold_slack
+     - Built
    * - R7
      - The quiescent sum is low for the offsets asked
      - Medium

@@ -170,6 +170,10 @@ let vi = {$voltage_pass}.vi
 let loop_gain = -1/(1-1/(2*(ii*vv-vi*iv)+vv+ii))
 let gain = db(loop_gain)
 let phase = 180/pi*cph(loop_gain)
+* Loop gain and phase for the datasheet's plots; nothing here is judged
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt gain phase
 meas ac gain_low find gain at=100
 meas ac ugb when gain=0 fall=1
 meas ac phase_ugb find phase when gain=0 fall=1

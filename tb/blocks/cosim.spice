@@ -24,8 +24,8 @@ VSAT sat 0 PWL(0 0 108n 0 108.1n {vdd})
 * DUT
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
-* The 1 ns output delay stands for the clock-to-gate path until the flow times it
-.model ctrl d_cosim simulation="build/kumrel_ctrl.so" delay=1n
+* The output delay is the top's: the routed controller's clock-to-en path at the slow corner
+.model ctrl d_cosim simulation="build/kumrel_ctrl.so" delay=2.5n
 ACTRL_IN [clk_ctrl rst_n lo mid hi sat] [clk_d rst_n_d lo_d mid_d hi_d sat_d] ctrl_in
 ACTRL [clk_d rst_n_d lo_d mid_d hi_d sat_d]
 + [en15_d en14_d en13_d en12_d en11_d en10_d en9_d en8_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d] ctrl

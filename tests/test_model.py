@@ -1,0 +1,166 @@
+import csv
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+from tool_runs import CASES, ROOT
+
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import kumrel  # noqa: E402
+
+LINEAR = os.path.join(CASES, "model_params_linear.json")
+TYPICAL = os.path.join(CASES, "model_params_tt.json")
+
+
+def run_model(*arguments):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "model", "kumrel.py"), *arguments],
+                          capture_output=True, text=True)
+
+
+# KNOWN ANSWER
+# One 2 mA unit on 500 pF, no analog path. The 1 mA step (10 to 11 ns) pulls VREG down at
+# 2 mV/ns from 1.2 V - 1 mV at 11 ns; LO decides at the 42.5 ns edge (1.136 V), the register moves
+# at 45 ns and the unit turns on 1 ns later, at 1.2 - 2 x 35.5 mV = 1.129 V; then VREG rises at
+# 2 mV/ns.
+
+def test_linear_ramp_by_hand():
+    parameters = kumrel.load_parameters(LINEAR)
+    load, stop = kumrel.step_load(parameters)
+    waveform, rows = kumrel.Loop(parameters, analog=False).run(load, stop, start_vreg=1.2)
+    time, vreg = waveform["time"], waveform["vreg"]
+    lowest = int(vreg.argmin())
+    assert vreg[lowest] == pytest.approx(1.129, abs=0.2e-3)
+    assert time[lowest] == pytest.approx(46e-9, abs=0.1e-9)
+    assert float(kumrel.np.interp(30e-9, time, vreg)) == pytest.approx(1.2 - 2e-3 * 19.5, abs=0.1e-3)
+    assert float(kumrel.np.interp(56e-9, time, vreg)) == pytest.approx(1.129 + 0.020, abs=0.2e-3)
+    lo_cycles = [row["cycle"] for row in rows if row["lo"]]
+    assert lo_cycles[0] == 8
+    assert rows[8]["en"] == 1 and rows[7]["en"] == 0
+
+
+# THE TYPICAL PARAMETERS
+
+def test_typical_file_names_its_run():
+    with open(TYPICAL) as handle:
+        parameters = json.load(handle)
+    generated = parameters["generated_by"]
+    assert generated["bench"] == "model" and generated["corner"] == "tt"
+    assert "model/fit.py" in generated["command"]
+
+
+def test_halved_unit_raises_droop():
+    parameters = kumrel.load_parameters(TYPICAL)
+    full = dict(kumrel.droop_figures(parameters))["droop_mv"]
+    halved = dict(kumrel.droop_figures(parameters, unit_scale=0.5))["droop_mv"]
+    assert 80 < full < 150
+    assert halved > full + 15
+
+
+def test_command_prints_figures():
+    result = run_model("droop", "--params", TYPICAL, "--phase", "0.25")
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["droop_mv", "t_recover_ns", "t_settle_ns", "zone_exits", "itae"]
+
+
+# BAD PARAMETER FILES
+
+def test_missing_file_fails(tmp_path):
+    result = run_model("droop", "--params", str(tmp_path / "none.json"))
+    assert result.returncode != 0 and result.stdout == ""
+    assert "cannot read" in result.stderr
+
+
+def test_garbled_file_fails():
+    result = run_model("droop", "--params", os.path.join(CASES, "model_params_garbled.json"))
+    assert result.returncode != 0 and result.stdout == ""
+    assert "not JSON" in result.stderr
+
+
+@pytest.mark.parametrize("group, key", [("analog", "inner_pole_hz"), ("comparators", "lo_delay_ps"),
+                                        ("unit", "on_ma")])
+def test_missing_parameter_fails(tmp_path, group, key):
+    with open(LINEAR) as handle:
+        parameters = json.load(handle)
+    del parameters[group][key]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(parameters))
+    result = run_model("droop", "--params", str(path))
+    assert result.returncode != 0
+    assert f"{group}.{key}" in result.stderr
+
+
+def test_word_for_a_number_fails(tmp_path):
+    with open(LINEAR) as handle:
+        parameters = json.load(handle)
+    parameters["decap"]["cap_pf"][1] = "500p"
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(parameters))
+    with pytest.raises(kumrel.ModelError, match="decap.cap_pf"):
+        kumrel.load_parameters(str(path))
+
+
+# CONTROLLER RULES
+
+def edges(controller, sequence, sat=0):
+    for lo, mid, hi in sequence:
+        controller.rising(1, sat)
+        controller.falling(1, lo, mid, hi)
+    return controller
+
+
+def test_hi_sheds_one_in_three_edges():
+    controller = kumrel.Controller(8, 3, 16)
+    controller.en = 0x00ff
+    edges(controller, [(0, 0, 1)] * 7)
+    # Sheds at edges 1, 4 and 7
+    assert controller.en == 0x001f
+
+
+def test_sat_adds_after_k_edges_through_two_flops():
+    controller = kumrel.Controller(8, 3, 16)
+    history = []
+    for _ in range(12):
+        controller.rising(1, 1)
+        controller.falling(1, 0, 1, 0)
+        history.append(controller.en)
+    # SAT sampled at edge 0 reaches sat & mid at falling edge 1; the eighth such edge (8) adds
+    assert history[:8] == [0] * 8 and history[8] == 1
+
+
+def test_step_restarts_sat_count():
+    controller = kumrel.Controller(8, 3, 16)
+    for cycle in range(20):
+        controller.rising(1, 1)
+        controller.falling(1, int(cycle == 5), 1, 0)
+    # lo at edge 5 adds and restarts the count, so SAT adds eight edges later, at 13
+    assert controller.en == 0b11
+
+
+# TRACES
+
+@pytest.mark.parametrize("scenario", ["zone", "reset"])
+def test_trace_rows(tmp_path, scenario):
+    path = tmp_path / "trace.csv"
+    result = run_model("trace", "--params", TYPICAL, "--scenario", scenario, "--out", str(path))
+    assert result.returncode == 0, result.stderr
+    with open(path) as handle:
+        rows = list(csv.reader(handle))
+    assert rows[0] == ["cycle", "rst_n", "lo", "mid", "hi", "sat", "en"]
+    body = rows[1:]
+    assert [int(row[0]) for row in body] == list(range(len(body)))
+    assert all(len(row[6]) == 4 for row in body)
+    assert all(row[6] == "0000" for row in body if row[1] == "0")
+    if scenario == "zone":
+        assert {row[6] for row in body} == {"0000"}
+        assert not any(row[2] == "1" or row[4] == "1" for row in body)
+    else:
+        assert any(row[1] == "0" and int(row[0]) > 50 for row in body)
+
+
+def test_unknown_scenario_refused(tmp_path):
+    result = run_model("trace", "--params", TYPICAL, "--scenario", "chirp", "--out", str(tmp_path / "x.csv"))
+    assert result.returncode != 0

@@ -306,3 +306,70 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
 - **Droop, pre-step time.** The step lands 100 ns after reset release instead of 200 ns: droop
   95.35, 111.34, 106.02 and 100.70 mV at tt, phases 0 to 0.75 (95.39, 111.38, 106.06 and
   100.73 mV before).
+
+## Datasheet
+
+- **Noise analysis aborted.** The first `tb/noise.spice` gave no figure: ngspice's `noise` needs
+  an AC magnitude on its input source ("Noise input source has no AC value"), and with a `.save`
+  of named nodes it saved nothing ("no data saved for Noise analysis"). VSUPPLY and the resistor
+  check's source now carry `ac 1`, and the deck has no `.save` (an operating point and one short
+  spectrum).
+- **Noise totals read from the wrong plot.** After `noise` the current plot holds the integrated
+  totals and the spectrum is one plot back, so `onoise_spectrum` was not found. The deck reads
+  the total first, then steps back with `setplot previous` for the spectrum. Control-language
+  references to `.param` values (`$&flow`) failed too, so the band is written out (10 kHz to
+  100 MHz).
+- **KLU.** The deck does not include the harness, so it never sets `.options klu`. A check in the
+  deck compares the noise of two ladder segments with their thermal noise (ratio 1.00 at tt), so
+  the poly resistors are known to make noise in `.noise`.
+- **Run folders.** signoff names a run folder with the `--at` value as it parsed it
+  (`atfull_1.0` for `atfull=1`), so the first plot run found no loop folder. Parameters are now
+  compared as numbers.
+- **Plot size.** The loop-gain PNG came out at 79 kB against 60 kB. The PNGs are saved with a
+  64-colour palette (8 to 21 kB); the palette merged two similar default colours, so the loop
+  curves now have fixed colours and line styles.
+- **matplotlib** was not installed on this machine; `make datasheet-plots` installs it with pip
+  before it runs (the target is outside CI, so `.ci/run` does not need it).
+
+## Controller bench and flow
+
+- **Latency balancing on the free clock.** The first run of the stock flow (`make ctrl-flow`)
+  ended with -0.57 ns of setup slack at the slow corner. The clock tree builder balanced the free
+  clock's four sinks (the two synchroniser flip-flops, the enable latch and the clock gate's
+  clock pin) against the gated tree below the gate, with two delay buffers worth 0.45 ns there.
+  That late clock made the synchroniser's paths into the register and the enable latch's clock
+  gating check fail. `-delay_buffer_derate 0` left the buffers in place; `-no_insertion_delay`
+  removed them, and the port buffers (0.2 ns each) went too. The gating check then has 0.30 ns
+  of slack at the slow corner.
+- **en against the next rising edge.** With en due before the next CLK rise, the routed design
+  missed by 0.06 ns at the slow corner: CLK fall to en is 2.05 to 2.46 ns there (0.73 to 0.90 ns
+  at the fast corner), of which 1.4 ns is the clock tree and the gate. Nothing samples en, so
+  the SDC now asks only that en settle within one register period, and the delay is reported as
+  a figure of the loop (design review R6). It is about twice the 1 ns that the co-simulation's
+  output bridge assumes; the whole-circuit benches have not been run with the longer delay.
+
+## Loop model
+
+- **One pole a block made the share rise early.** The first model put the OTA and the buffer's
+  inner path each as one pole at its measured -3 dB frequency. At tt, phase 0, it gave 111 mV of
+  droop against 95 mV on transistors. Replaying the transistors' VREG through the analog blocks
+  alone showed the share rising about 1 ns later than the model's, so VREG reached LO's trip
+  just after a rising edge in the transistors and just before it in the model, and the first
+  unit came a cycle apart. Both blocks lag more than one pole at their -3 dB point (OTA 61 deg,
+  the share against OUT 68 to 83 deg over the share). The model now keeps each pole and adds the
+  lag beyond 45 deg as a delay (0.48 ns for the OTA, 5 to 0.4 ns for the inner path from 2% to
+  80% of the full share); the droop then came within 3% at every phase.
+- **Inner pole read only at high share.** The pole was first read at 20, 50 and 80% of the full
+  share and held below; at the 0.2 mA that the step starts from it is 48 MHz, not the 101 MHz
+  read at 0.58 mA. Points at 2% and 7% of the full share were added.
+- **Units never turned off.** A unit whose enable fell was dropped from the model's switching
+  list before its edge started, so a shed moved the register but not the current. The reset
+  trace showed it (VREG held at 1.21 V with every unit off at 5 mA). Fixed; the droop figures did
+  not move, since the specified step sheds nothing before it settles.
+- **Tables too narrow.** The step down from 5 to 0.2 mA overshoots towards VIN, so the model
+  stopped at the edge of its 0.9 to 1.3 V tables. The block decks now sweep VREG from 0.4 V to
+  VIN, low enough for the planted weak-unit fault (VREG settles near 0.58 V there), and the
+  model refuses to run past the tables rather than extrapolate.
+- **A planted unit too narrow for the kit.** The first weak-unit fault wrote W = 1.1 with nf = 10,
+  fingers of 0.11 um that the kit has no model bin for, so ngspice stopped and the fault was a
+  crash rather than a catch. The fault now draws the unit one finger wide (W = 1.1, nf = 1).
