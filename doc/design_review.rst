@@ -26,11 +26,15 @@ figures are those of the README's results table, which names the run. "Crossings
        held 8 cycles
      - CI rows static_error, static_error_corners, ramp (project row: 0.1 to 10 mA in 3 us);
        reset bench (SAT add after K cycles); ``make sweep`` (8.5 to 10 mA in 4 us at ss_hot and
-       ss_cold, VIN 1.62 V, outside CI)
+       ss_cold, VIN 1.62 V, outside CI); ``make model-static`` (the loop model over a 50 uA load
+       sweep up and down at every corner and both VIN ends: no hold ends with the share saturated
+       and VREG in the zone, outside CI)
      - Built. Static error met at every corner with mismatch. The ramp row misses at ff_hot
        (listed in ``signoff/pending`` with its three recorded attempts). The sweep across the
        unit steps near 10 mA stays within 15.0 mV of 1.2 V at ss_hot (10 to 11 units) and 9.7 mV
-       at ss_cold (11 to 14 units), against 36 mV (``make sweep``, on 20e9529's circuits)
+       at ss_cold (11 to 14 units), against 36 mV (``make sweep`` on 19f5c1c's circuits; the
+       same with the earlier 1 ns output delay). The model finds no saturated hold at any
+       corner or VIN end, and a static error of 18.7 to 34.2 mV (doc/model_static_error.md)
    * - R2
      - MID on the gated clock gives the first step of an excursion a stale direction
      - Medium
@@ -59,9 +63,11 @@ figures are those of the README's results table, which names the run. "Crossings
      - High
      - Last-crossing recovery, settling from the flat last 200 ns; HI sheds one unit in three
        edges; recovery at both VIN ends
-     - CI rows recovery_zone, recovery_settle; pytest case ``droop_redip``
-     - Met: 56 ns and 365 ns at worst (CI run of 34f9034); three zone exits in three runs
-       against the plan's two (pending ``budget:zone_exits``)
+     - CI rows recovery_zone, recovery_settle; pytest case ``droop_redip``; ``make model-static``
+       and ``make model-itae`` (zone exits after the step in the loop model, every corner)
+     - Met: 58 ns and 157 ns at worst, and at most two zone exits in each of the 40 runs (CI
+       run of 19f5c1c, with the controller's 2.5 ns output delay; the run of 34f9034, with 1 ns,
+       had three exits in three runs)
    * - R6
      - The co-simulated controller is too ideal
      - Medium
@@ -116,8 +122,10 @@ figures are those of the README's results table, which names the run. "Crossings
      - The register clock runs inside the zone when SAT is high and MID is false
      - Medium
      - Clock enable from lo, hi, SAT and MID, a nonzero hold count, a pending shed
-     - Reset bench: no gated clock edge with SAT high and MID low
-     - Fixed
+     - Reset bench: no gated clock edge with SAT high and MID low; CI row ctrl_bench (any falling
+       edge of the gated clock in a cycle the rules leave idle is a failure; the enable slip of
+       S3, SAT alone in place of SAT and MID, was caught there in a trial run)
+     - Fixed; ctrl_bench 0 failures over 1238 cycles, 922 of them idle (CI run of 19f5c1c)
    * - T1
      - No SAT trip can meet C1 while the full share at ff_cold is near one unit
      - High
@@ -157,5 +165,8 @@ figures are those of the README's results table, which names the run. "Crossings
      - High
      - Two flip-flops on the free clock's rising edge; reset bench expectation two edges later
      - Reset bench (SAT add timing, a SAT pulse shorter than a cycle ignored); mutation of the
-       synchroniser caught by the reset bench
-     - Fixed; the model's side waits for the model (issue 7)
+       synchroniser caught by the reset bench; the loop model takes the same two flip-flops
+       (model/kumrel.py, pytest case test_sat_adds_after_k_edges_through_two_flops); CI row
+       ctrl_bench replays the model's five traces (droop, shed, SAT hold, dead zone, reset)
+       through the RTL, SAT adds included
+     - Fixed; ctrl_bench 0 failures (CI run of 19f5c1c)

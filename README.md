@@ -56,58 +56,58 @@ The datasheet, with every row's source, the noise estimate and the main curves, 
 
 Every figure below is from transistor-level ngspice with the OTA, the shunt buffer, PASSA and both
 comparator cells simulated from their C-only extraction and the ladder, the power unit and the
-clock buffer from their schematics (signoff prints this as "met on the schematic", since three
-cells have no layout), from the CI run of `.ci/run` on a clean clone of commit `bd4b636`
-(signoff 1.6c, 2026-12-22), which ended SIGNOFF OPEN, unless the row says otherwise; the run of
-`34f9034`, with the same circuits and benches, gave the same figures. Corners are
-tt (1.8 V, 27 C), ss at 1.62 V cold (-40 C) and hot (125 C), and ff at 1.98 V cold and hot;
-mismatch rows draw fixed-seed samples.
+clock buffer from their schematics (signoff's own table says "on the schematic" while any of the
+cells has no layout), from the CI run of `.ci/run` on a clean clone of commit `19f5c1c`
+(signoff 1.6c, 2026-12-22), in which the whole-circuit configuration ended SIGNOFF OPEN (all that
+failed is in `signoff/pending`), unless the row says otherwise. The datasheet lists every row
+with its typical and worst figures and its source. Corners are tt (1.8 V, 27 C), ss at 1.62 V
+cold (-40 C) and hot (125 C), and ff at 1.98 V cold and hot; mismatch rows draw fixed-seed
+samples.
 
 | Row | Limit | Worst | Where | State |
 |---|---|---|---|---|
-| Droop at tt, VIN 1.62 V, every clock phase | <= 300 mV | 111.4 mV | tt phase=0.25 vdd=1.62 | met |
-| Droop at every corner, VIN 1.62 V | <= 300 mV | 152 mV | ss_cold phase=0.25 vdd=1.62 | met |
-| Droop, stretch | <= 200 mV | 152 mV | ss_cold phase=0.25 vdd=1.62 | met |
-| Recovery above 1.14 V (last crossing), both VIN ends | <= 150 ns | 55.95 ns | ss_cold phase=0.25 vdd=1.62 | met |
-| Settling within 12 mV of the final value, both VIN ends | <= 600 ns | 364.7 ns | ff_cold phase=0.5 vdd=1.62 | met |
-| Static error, tt, both VIN ends, 4 samples | <= 36 mV | 10.92 mV | tt vdd=1.98 sample 2 | met |
-| Static error, every corner, 3 samples (project row) | <= 36 mV | 26.28 mV | ff_hot sample 2 | met |
-| Controller shifts in 1 us of steady state, every corner, 3 samples | 0 | 0 | tt sample 1 | met |
-| VREG ripple in 1 us of steady state, every corner, 3 samples | <= 5 mV | 0.3867 mV | ss_hot sample 1 | met |
-| Phase margin, 40 uA to 1.5 mA of analog share | >= 50 deg | 51.98 deg | ff_cold ishare=4e-05 | met |
-| Phase margin at 95% of the full share (project row) | >= 50 deg | 65.57 deg | ff_hot atfull=1 | met |
+| Droop at tt, VIN 1.62 V, every clock phase | <= 300 mV | 117.7 mV | tt phase=0.25 | met |
+| Droop at every corner, VIN 1.62 V | <= 300 mV | 160.6 mV | ss_cold phase=0.25 | met (stretch 200 met) |
+| Recovery above 1.14 V (last crossing), both VIN ends | <= 150 ns | 58.4 ns | ss_cold phase=0.25 vdd=1.62 | met |
+| Settling within 12 mV of the final value, both VIN ends | <= 600 ns | 157.2 ns | ss_cold phase=0.25 vdd=1.62 | met |
+| Static error, tt, both VIN ends, 4 samples | <= 36 mV | 13.62 mV | tt vdd=1.62 sample 2 | met |
+| Controller shifts in 1 us of steady state, every corner, 3 samples | 0 | 0 | every run | met |
+| VREG ripple in 1 us of steady state, every corner, 3 samples | <= 5 mV | 0.431 mV | ss_hot sample 1 | met |
+| Phase margin, 40 uA to 1.5 mA of analog share | >= 50 deg | 51.98 deg | ff_cold, 40 uA | met |
 | Buffer start-up from zero load | <= 1000 ns | 610.5 ns | ss_cold | met |
-| Quiescent current at 0.1 mA, tt (transistors and the controller estimate) | <= 200 uA | 181.9 uA | tt | met |
-| PSR at 1 MHz and 5 mA, stretch | >= 12 dB | 12.73 dB | ss_cold | met |
-| Unit current, VREG 1.2 V, VIN 1.62 V, slow corners (project row) | >= 625 uA | 694.1 uA | ss_cold | met |
+| Quiescent current at 0.1 mA, tt | <= 200 uA | 181.9 uA | tt | met |
+| PSR at 1 MHz and 5 mA, stretch | >= 12 dB | 12.71 dB | ss_cold | met |
+| Model droop at tt, VIN 1.62 V, every clock phase (loop model) | <= 300 mV | 121.3 mV | tt phase=0.25 | met |
+| Model against the transistors' droop at tt (goal `model_droop_error`, worst figures) | <= 15% | 3.06% | tt | met |
+| Controller bench against the model: failed checks | 0 | 0 | 6 traces, 1238 cycles | met |
+| Controller reset test in Icarus | 0 unknown | 0 | | met |
+| Controller setup and hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.246 and 0.137 ns | slow, fast | met |
+| Controller routed DRC violations | 0 | 0 | | met |
 | Error on the 0.1 to 10 mA ramp in 3 us (project row) | <= 36 mV | 37.58 mV | ff_hot | missed, pending |
-| SAT trip over 1.1 x (Iu + minimum share), both VIN ends, 3 samples (project row) | >= 1 | 1.097 | ss_cold vdd=1.62 sample 3 | met |
-| Full share over 1.1 x the SAT trip, both VIN ends, 3 samples (project row) | >= 1 | 1.197 | ff_cold vdd=1.98 sample 1 | met |
-| Controller reset test in Icarus | 0 unknown | 0 | tt | met |
-| Model droop, controller bench, controller flow (slack, routing) | | none | | pending: not built (issue 7) |
 
-Rows not yet met or built: the ramp row misses at ff_hot (listed in `signoff/pending` with three
-recorded attempts); the loop model, the controller's bench and its OpenROAD flow are not built
-(issue 7), so their rows stand in `signoff/pending`.
+The project's own rows (static error at every corner 26.2 mV at worst, unit current, margin at the
+full share, SAT trip and full-share margins) are in the datasheet, all met but the ramp. The
+planted faults (OTA inputs exchanged, a power unit drawn one finger wide, the controller's shed
+counter wrapping late, and in the comparator's configuration a layout fault) were each caught.
 
-After the 0.2 to 5 mA step at VIN 1.62 V the droop is 95 to 111 mV at tt over the four clock
-phases and 152 mV at worst (ss_cold, phase 0.25); VREG is back above 1.14 V within 56 ns and within
-12 mV of its final value within 365 ns (ff_cold, phase 0.5). In steady state the static error is
-5.3 to 10.9 mV at tt with mismatch over both VIN ends and at most 26.3 mV at any corner (ff_hot,
-where the analog band sits lowest); no run shifts a unit in its watch windows and the ripple is
-at most 0.39 mV. The quiescent current at 0.1 mA is 181.9 uA: 168.7 uA of transistors in the
-transient (comparators clocked, MID idle, register gated) and 13.2 uA estimated for the controller
-from the kit's typical Liberty (its two synchroniser flip-flops, clock-gate latch and gate on the
-free clock, and the leakage of its cells). The bench's 1.3 V reference supplies 14.7 uA to the
-ladder and its bias source 10 uA; neither is counted. PSR at 1 MHz and 5 mA is 12.7 dB (ss_cold)
-to 25.9 dB.
+After the 0.2 to 5 mA step at VIN 1.62 V the droop is 101.7 to 117.7 mV at tt over the four clock
+phases and 160.6 mV at worst (ss_cold, phase 0.25); VREG is back above 1.14 V within 58 ns and
+within 12 mV of its final value within 157 ns (ss_cold, phase 0.25), with at most two exits from
+the dead zone in every run. In steady state the static error is 5.2 to 13.6 mV at tt with
+mismatch over both VIN ends and at most 26.2 mV at any corner (ff_hot, where the analog band sits
+lowest); no run shifts a unit in its watch windows and the ripple is at most 0.43 mV. The
+quiescent current at 0.1 mA is 181.9 uA: 168.7 uA of transistors in the transient (comparators
+clocked, MID idle, register gated) and 13.2 uA estimated for the controller from the kit's typical
+Liberty (its two synchroniser flip-flops, clock-gate latch and gate on the free clock, and the
+leakage of its cells). The bench's 1.3 V reference supplies 14.7 uA to the ladder and its bias
+source 10 uA; neither is counted. PSR at 1 MHz and 5 mA is 12.7 dB (ss_cold) to 25.9 dB.
 
 ### Analog loop
 
 Phase margin in degrees and unity-gain frequency in MHz from the `loop` bench (controller in
 reset, units off, Tian probe at the OTA's input, extracted cells with the top's wire loads), and
 the margin at 95% of each corner's own full share, from the CI run of `34f9034` (the same figures
-in the run of `bd4b636`):
+in the runs of `bd4b636` and `19f5c1c`):
 
 | Corner | 40 uA | 150 uA | 500 uA | 1.5 mA | 95% of full share |
 |---|---|---|---|---|---|
@@ -161,18 +161,65 @@ the harness at RELTOL 5e-3, since rejected; those two crossings ran again at 2e-
 
 `make sweep` (outside CI) takes the load from 8.5 to 10 mA in 4 us at ss_hot and ss_cold, VIN
 1.62 V, after reaching 8.5 mA from below: the case of design review R1, where a saturated analog
-share could park VREG between 1.14 and 1.2 V. On the circuits of 20e9529, VREG stayed within
+share could park VREG between 1.14 and 1.2 V. On the circuits of 19f5c1c (and of 20e9529, with
+the controller's earlier 1 ns output delay, to within 0.01 mV), VREG stayed within
 15.0 mV of 1.2 V at ss_hot (10 to 11 units) and 9.7 mV at ss_cold (11 to 14 units), against the
 static error's 36 mV.
+
+### Loop model
+
+`model/kumrel.py` is the loop as its equations: C dV/dt = n(t) Iu(V) + IA(t) - Iload(t), with
+the units' current table, comparators that sample on the rising edges with their offset and
+clock-to-output delay, the dead zone from the ladder's taps, the analog share through the OTA's
+and the buffer's measured poles and excess delays, clipped between the minimum and the full
+share, SAT at its measured trip through the two-flop synchroniser, and the register moved on the
+falling edges by the RTL's rules. The `model` bench (`model/fit.py`, a command bench) simulates
+the blocks' decks in `tb/model/` through signoff's header and netlist at the run's corner, fits
+every parameter from them, and prints the droop, recovery, settling, zone exits and ITAE for each
+clock phase. At tt, VIN 1.62 V, the model's droop is 105.1, 121.3, 115.9 and 110.5 mV at phases
+0, 0.25, 0.5 and 0.75, against the transistors' 101.7, 117.7, 112.4 and 107.1 mV: 3.1 to 3.3% high at every phase (CI
+run of 19f5c1c); the goal `model_droop_error`, on the two rows' worst figures, is 3.06% against
+15%. Outside CI, `make model-studies` writes:
+
+- the stability map against clock rate and dead-zone width (`doc/model_stability_map.md`): a limit
+  cycle for zones of 20 mV or less at 200 to 400 MHz, and none from 40 mV up;
+- the limit cycle with no dead zone (`doc/model_limit_cycle.md`): 70 mV peak to peak with a
+  70 ns period for the hybrid, 223 mV and 160 ns with the digital loop alone;
+- ITAE of the specified step at every corner and phase (`doc/model_itae.md`): 760 V ns^2 at worst
+  (ss_cold, phase 0.25);
+- the static error over a 50 uA load sweep up and down, with C1 to C3 checked at every corner and
+  both VIN ends (`doc/model_static_error.md`): 18.7 to 34.2 mV; C1 and C2 hold everywhere; C3
+  misses at ff_hot, VIN 1.98 V (a shed dips VREG to 1.1586 V against 1.16 V; pending
+  `model:c3_ff_hot_vin198`).
+
+### Controller bench and flow
+
+`tb/ctrl/kumrel_ctrl_bench_tb.sv` (Verilator) replays the model's per-cycle lo, mid, hi and SAT
+traces (droop, shed, SAT hold, dead zone, reset; generated at tt from
+`tests/cases/model_params_tt.json`) and one trace written from the stepping rules through the
+RTL, and compares en[15:0] with the model's register every cycle; any falling edge of the gated
+clock in a cycle that the rules leave idle is a failure (S3). It first checks itself on a planted
+mismatch trace and a garbled one. In the CI run: 6 traces, 1238 cycles, 0 failures.
+
+`flow/` runs the controller through the stock OpenROAD flow on sky130_fd_sc_hd at 200 MHz with
+`CORNERS = slow fast` (ss 100 C 1.60 V and ff -40 C 1.95 V, the kit's extremes for this library;
+it has no 125 C view), a 5% derate and a hold margin of 0.1 ns; the register sits on the falling
+edge of the gated clock, the comparators' flags arrive 0.1 to 1.0 ns after the rising edge and SAT
+and reset are asynchronous. The unit enables are held to settle within one register period;
+nothing samples them. Routed: setup slack 0.246 ns (slow), hold slack 0.137 ns (fast), no DRC or
+antenna violation. CLK fall to en is 2.05 to 2.46 ns at the slow corner and 0.73 to 0.90 ns at the
+fast one; the co-simulated controller takes 2.5 ns at every corner (design review R6), against
+about 1 ns in the droop budget (pending `budget:ctrl_delay`). The flow's `make lvs` is not used.
 
 ### Known misses
 
 - The slow ramp row misses at ff_hot: 37.6 mV against 36 (`signoff/pending`, three attempts in
   `doc/failures.md`).
 - The crossings above.
+- C3 in the loop model at ff_hot, VIN 1.98 V (`model:c3_ff_hot_vin198`).
 - Block budgets of the plan that are not met (OTA offset and gain, the analog band's width, the
-  comparators' current, zone exits after the step, CI per simulated microsecond) are listed in
-  `signoff/pending` under `budget:`.
+  comparators' current, the controller's clock-to-en delay, CI per simulated microsecond) are
+  listed in `signoff/pending` under `budget:`.
 
 ### Simulation time
 
@@ -209,6 +256,12 @@ make test       # what CI runs: controller build and synthesis, layout, measurem
                 # signoff run on every configuration in signoff/ with its CPU time
 make crossings  # the corner crossings, outside CI, into doc/crossings.md
 make sweep      # the slow sweep across one unit step near 10 mA at the slow corners (R1), outside CI
+make ctrl-bench # the controller's Verilator bench against the loop model's traces (a CI bench)
+make ctrl-flow  # the controller through the stock OpenROAD flow, slow and fast corners (a CI bench)
+make model-studies    # the loop model's stability map, limit cycle, ITAE and static-error sweep
+                      # at every corner, outside CI, into doc/model_*.md and doc/plots/
+make datasheet-plots  # the datasheet's curves and noise estimate, outside CI, into doc/plots/
+python3 tools/datasheet.py VALUES.csv --run "..."  # doc/datasheet.md from a run's spec/values.csv
 ```
 
 `.ci/run` installs what it needs, runs `make test`, then prints `signoff/pending` and its own run
@@ -226,7 +279,7 @@ time. While designing, one bench runs at one corner with
 | Comparators | `circuits/kumrel_comparator.spice`, `circuits/kumrel_comparator_fine.spice` | `layout/kumrel_comparator.tcl`, `layout/kumrel_comparator_fine.tcl` | StrongARM on an nfet_01v8 pair (cross-quad and ABBA) with a delayed tail clock, two inverters a side and a NAND SR latch; 3.2 um2 pair for LO and MID, 8 um2 for HI |
 | Power unit | `circuits/kumrel_unit.spice` | schematic | pfet W 11 L 0.15 from VIN to VREG, driven by an inverter from VIN |
 | Clock buffer | `circuits/kumrel_clkbuf.spice` | schematic | two inverters from the bench clock to LO, HI and the controller; a latch (transparent while CLK is low) and an AND gate give MID its clock only while SAT is high |
-| Controller | `rtl/kumrel_ctrl.sv` | flow not built | two-flop SAT synchroniser, gated-clock thermometer register, in ngspice through `d_cosim` and Verilator |
+| Controller | `rtl/kumrel_ctrl.sv` | `flow/` (stock OpenROAD flow, sky130_fd_sc_hd) | two-flop SAT synchroniser, gated-clock thermometer register, in ngspice through `d_cosim` and Verilator with the routed clock-to-en delay |
 
 Every MOS carries its junction areas and perimeters, estimated wire loads are marked as such, and
 no ideal source, switch, delay or amplifier sits in or between the blocks; the bridges of the
@@ -263,9 +316,11 @@ the wrong latch node, and LVS catches it. The PNGs come from `tools/layout_png.p
 | `circuits/` | one leaf block a file, and the top level `kumrel_ldo.spice` with its wire estimates |
 | `layout/` | one Magic Tcl script for each drawn cell |
 | `rtl/` | the controller and its `d_cosim` wrapper |
-| `tb/` | whole-circuit benches (`droop`, `steady`, `ramp`, `loop`, `startup`, `quiescent`, `psr`, `unit`) and their shared harness; block benches in `tb/blocks/`, the drawn cells' own benches in `tb/cells/`, the controller's reset bench in `tb/ctrl/` |
-| `tools/` | measurement code used by the benches' post scripts, the crossing table's and the layout PNGs' generators |
-| `tests/` | pytest cases on generated waveforms (`tests/cases/`), planted faults (`tests/faults/`) |
+| `tb/` | whole-circuit benches (`droop`, `steady`, `ramp`, `loop`, `startup`, `quiescent`, `psr`, `unit`, `sweep`, `noise`) and their shared harness; block benches in `tb/blocks/`, the model's block decks in `tb/model/`, the drawn cells' own benches in `tb/cells/`, the controller's reset bench and its bench against the model in `tb/ctrl/` |
+| `model/` | the loop model (`kumrel.py`), the `model` bench that fits it from block benches (`fit.py`) and its studies (`studies.py`) |
+| `flow/` | the controller's configuration, SDC and script for the stock OpenROAD flow |
+| `tools/` | measurement code used by the benches' post scripts, the flow's report reader, the datasheet's generator and curves, the crossing table's and the layout PNGs' generators |
+| `tests/` | pytest cases on generated waveforms, reports, traces and parameter files (`tests/cases/`), planted faults (`tests/faults/`) |
 | `signoff/` | the copied lock, the whole-circuit and per-cell configurations, and the pending list |
 | `crossings/` | the configuration of the corner crossings, outside CI |
-| `doc/` | design failures (`failures.md`), the review table (`design_review.rst`), the crossing table (`crossings.md`), layout PNGs |
+| `doc/` | the datasheet (`datasheet.md`, generated), design failures (`failures.md`), the review table (`design_review.rst`), the crossing table (`crossings.md`), the model's studies (`model_*.md`), curves (`plots/`), layout PNGs |
