@@ -145,13 +145,14 @@ figures are those of the README's results table, which names the run. "Crossings
      - CI cannot finish in 120 minutes on two cores
      - High
      - TMAX 250 ps, KLU, RELTOL 2e-3 (each checked against the earlier setting; 3e-3 and 5e-3
-       were rejected at ss_cold); droop runs 1.07 us; steady 5.07 us; ramp 3.8 us; the buffer
-       and loop benches' sweeps refined only around the points they read
+       were rejected at ss_cold, as were xtrtol 2 and gear); droop runs 0.97 us; steady 4.2 us
+       (0.1 mA watched at the operating point); ramp 3.8 us; the buffer and loop benches' sweeps
+       refined only around the points they read
      - ``.ci/run`` prints signoff's CPU time; README records it with a 2-core estimate
-     - Open: 193.4 to 210.8 core-minutes of signoff CPU in four CI runs of the same benches
-       (34f9034 to bd4b636), over the 200 limit in three (97 to 105 minutes on two cores);
-       0.9 to 1.0 core-minutes per simulated microsecond against 0.5 (pending
-       ``budget:ci_time``)
+     - Open: 170.2 and 207.4 core-minutes of signoff CPU in the CI runs of 19f5c1c and d2b3e75
+       (the same benches, with the model, the controller's bench and flow and four faults), over
+       the 200 limit in the latest (104 minutes on two cores, inside 120); 0.9 to 1.1
+       core-minutes per simulated microsecond against 0.5 (pending ``budget:ci_time``)
    * - T4
      - The phase margin will not survive extraction
      - High

@@ -57,9 +57,10 @@ The datasheet, with every row's source, the noise estimate and the main curves, 
 Every figure below is from transistor-level ngspice with the OTA, the shunt buffer, PASSA and both
 comparator cells simulated from their C-only extraction and the ladder, the power unit and the
 clock buffer from their schematics (signoff's own table says "on the schematic" while any of the
-cells has no layout), from the CI run of `.ci/run` on a clean clone of commit `19f5c1c`
-(signoff 1.6c, 2026-12-22), in which the whole-circuit configuration ended SIGNOFF OPEN (all that
-failed is in `signoff/pending`), unless the row says otherwise. The datasheet lists every row
+cells has no layout), from the CI runs of `.ci/run` on clean clones of commits `19f5c1c` and
+`d2b3e75` (the same circuits and benches, signoff 1.6c, 2026-12-22; every figure of the
+whole-circuit configuration equal in both), in which that configuration ended SIGNOFF OPEN (all
+that failed is in `signoff/pending`), unless the row says otherwise. The datasheet lists every row
 with its typical and worst figures and its source. Corners are tt (1.8 V, 27 C), ss at 1.62 V
 cold (-40 C) and hot (125 C), and ff at 1.98 V cold and hot; mismatch rows draw fixed-seed
 samples.
@@ -223,24 +224,31 @@ about 1 ns in the droop budget (pending `budget:ctrl_delay`). The flow's `make l
 
 ### Simulation time
 
-signoff's CPU time, printed by `make test` as "signoff CPU", in four `.ci/run` runs on clean
-clones with the same circuits and benches (8 cores, eight runs sharing the machine):
+signoff's CPU time, printed by `make test` as "signoff CPU", in `.ci/run` runs on clean clones
+(8 cores, eight runs sharing the machine):
 
-| Commit | `.ci/run` wall time | signoff CPU |
-|---|---|---|
-| `34f9034` | 1573 s | 11605 s, 193.4 core-minutes |
-| `8d25c00` | 1652 s | 12048 s, 200.8 core-minutes |
-| `86192b2` | 1650 s | 12268 s, 204.5 core-minutes |
-| `bd4b636` | 1701 s | 12648 s, 210.8 core-minutes |
+| Commit | Benches | `.ci/run` wall time | signoff CPU |
+|---|---|---|---|
+| `34f9034` | steady 5.07 us, droop 1.07 us | 1573 s | 11605 s, 193.4 core-minutes |
+| `8d25c00` | the same | 1652 s | 12048 s, 200.8 core-minutes |
+| `86192b2` | the same | 1650 s | 12268 s, 204.5 core-minutes |
+| `bd4b636` | the same | 1701 s | 12648 s, 210.8 core-minutes |
+| `19f5c1c` | steady 4.2 us, droop 0.97 us; model, controller bench and flow, two more faults | 1375 s | 10213 s, 170.2 core-minutes (kumrel_buffer's configuration did not run: see below) |
+| `d2b3e75` | the same as `19f5c1c` | 1684 s | 12443 s, 207.4 core-minutes |
 
-The CPU time moves by up to 9% from run to run, and three of the four runs are over the
-200 core-minute limit (pending `budget:ci_time`). On a 2-core machine that is about 97 to 105
-minutes of signoff, inside the 120-minute limit; the rest of `.ci/run` (the controller's builds,
-the layouts, the tests) takes under a minute. By bench in the run of `bd4b636` (sums of each
-run's time): steady 117.2 core-minutes (23 runs of 5.07 us), droop 43.7 (40 runs of about
-1.07 us), ramp 19.7, supply rejection 12.7, buffer 11.0, loop 4.0, the rest 0.9. The
-whole-circuit decks cost about 0.9 to 1.0 core-minutes per simulated microsecond with eight runs
-sharing the machine, against the plan's 0.5. How each setting was chosen and checked is in `doc/failures.md` ("CI time").
+The same benches took 170.2 and 207.4 core-minutes in the last two runs: the CPU time of eight
+runs sharing this machine moves by up to 20% from run to run, and the latest run is over the
+200 core-minute limit (pending `budget:ci_time`). On a 2-core machine 207 core-minutes is about
+104 minutes of signoff, inside the 120-minute limit; the rest of `.ci/run` (the controller's
+builds, the layouts, the tests) takes under a minute. By bench in the run of `d2b3e75` (sums of
+each run's wall time, one ngspice thread a run): steady 107 core-minutes (23 runs of 4.2 us), droop
+44 (40 runs of 0.97 us), ramp 18, supply rejection 13, buffer 10, loop 4, and the model, the
+controller's bench and flow and the faults about 10; the run of `19f5c1c` gave 86, 35, 16, 10,
+9 and 3. The whole-circuit decks cost about 0.9 to 1.1 core-minutes per simulated microsecond,
+against the plan's 0.5. In the run of `19f5c1c` a process left from an aborted start of the same
+run wrote into the shunt buffer's configuration folder, so that configuration ended SIGNOFF ERROR
+there; the run of `d2b3e75`, with the same circuits, ended SIGNOFF PASS for it and for the four
+other cells. How each setting was chosen and checked is in `doc/failures.md` ("CI time").
 
 ## Running it
 
