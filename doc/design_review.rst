@@ -149,10 +149,11 @@ figures are those of the README's results table, which names the run. "Crossings
        (0.1 mA watched at the operating point); ramp 3.8 us; the buffer and loop benches' sweeps
        refined only around the points they read
      - ``.ci/run`` prints signoff's CPU time; README records it with a 2-core estimate
-     - Open: 170.2 and 207.4 core-minutes of signoff CPU in the CI runs of 19f5c1c and d2b3e75
-       (the same benches, with the model, the controller's bench and flow and four faults), over
-       the 200 limit in the latest (104 minutes on two cores, inside 120); 0.9 to 1.1
-       core-minutes per simulated microsecond against 0.5 (pending ``budget:ci_time``)
+     - Open: 170.2, 207.4 and 214.5 core-minutes of signoff CPU in the CI runs of 19f5c1c,
+       d2b3e75 and 0a00551 (the same benches, with the model, the controller's bench and flow and
+       four faults), over the 200 limit in two (107 minutes on two cores at worst, inside 120);
+       0.9 to 1.2 core-minutes per simulated microsecond against 0.5 (pending
+       ``budget:ci_time``)
    * - T4
      - The phase margin will not survive extraction
      - High

@@ -57,9 +57,9 @@ The datasheet, with every row's source, the noise estimate and the main curves, 
 Every figure below is from transistor-level ngspice with the OTA, the shunt buffer, PASSA and both
 comparator cells simulated from their C-only extraction and the ladder, the power unit and the
 clock buffer from their schematics (signoff's own table says "on the schematic" while any of the
-cells has no layout), from the CI runs of `.ci/run` on clean clones of commits `19f5c1c` and
-`d2b3e75` (the same circuits and benches, signoff 1.6c, 2026-12-22; every figure of the
-whole-circuit configuration equal in both), in which that configuration ended SIGNOFF OPEN (all
+cells has no layout), from the CI runs of `.ci/run` on clean clones of commits `19f5c1c`,
+`d2b3e75` and `0a00551` (the same circuits and benches, signoff 1.6c, 2026-12-22; every figure of
+the whole-circuit configuration equal in all three), in which that configuration ended SIGNOFF OPEN (all
 that failed is in `signoff/pending`), unless the row says otherwise. The datasheet lists every row
 with its typical and worst figures and its source. Corners are tt (1.8 V, 27 C), ss at 1.62 V
 cold (-40 C) and hot (125 C), and ff at 1.98 V cold and hot; mismatch rows draw fixed-seed
@@ -235,16 +235,17 @@ signoff's CPU time, printed by `make test` as "signoff CPU", in `.ci/run` runs o
 | `bd4b636` | the same | 1701 s | 12648 s, 210.8 core-minutes |
 | `19f5c1c` | steady 4.2 us, droop 0.97 us; model, controller bench and flow, two more faults | 1375 s | 10213 s, 170.2 core-minutes (kumrel_buffer's configuration did not run: see below) |
 | `d2b3e75` | the same as `19f5c1c` | 1684 s | 12443 s, 207.4 core-minutes |
+| `0a00551` | the same as `19f5c1c` (documents only after `d2b3e75`) | 1719 s | 12869 s, 214.5 core-minutes |
 
-The same benches took 170.2 and 207.4 core-minutes in the last two runs: the CPU time of eight
-runs sharing this machine moves by up to 20% from run to run, and the latest run is over the
-200 core-minute limit (pending `budget:ci_time`). On a 2-core machine 207 core-minutes is about
-104 minutes of signoff, inside the 120-minute limit; the rest of `.ci/run` (the controller's
-builds, the layouts, the tests) takes under a minute. By bench in the run of `d2b3e75` (sums of
-each run's wall time, one ngspice thread a run): steady 107 core-minutes (23 runs of 4.2 us), droop
-44 (40 runs of 0.97 us), ramp 18, supply rejection 13, buffer 10, loop 4, and the model, the
-controller's bench and flow and the faults about 10; the run of `19f5c1c` gave 86, 35, 16, 10,
-9 and 3. The whole-circuit decks cost about 0.9 to 1.1 core-minutes per simulated microsecond,
+The same benches took 170.2, 207.4 and 214.5 core-minutes in the last three runs, with equal
+figures: the CPU time of eight runs sharing this machine moves by up to 25% from run to run, and
+two of the three runs are over the 200 core-minute limit (pending `budget:ci_time`). On a 2-core
+machine 214.5 core-minutes is about 107 minutes of signoff, inside the 120-minute limit; the rest
+of `.ci/run` (the controller's builds, the layouts, the tests) takes under a minute. By bench in
+the run of `0a00551` (sums of each run's wall time, one ngspice thread a run): steady 119
+core-minutes (23 runs of 4.2 us), droop 40 (40 runs of 0.97 us), ramp 18, supply rejection 12,
+buffer 10, loop 4, and the model, the controller's bench and flow and the faults about 10; the
+runs of `19f5c1c` and `d2b3e75` gave steady 86 and 107, droop 35 and 44. The whole-circuit decks cost about 0.9 to 1.1 core-minutes per simulated microsecond,
 against the plan's 0.5. In the run of `19f5c1c` a process left from an aborted start of the same
 run wrote into the shunt buffer's configuration folder, so that configuration ended SIGNOFF ERROR
 there; the run of `d2b3e75`, with the same circuits, ended SIGNOFF PASS for it and for the four
