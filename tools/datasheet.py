@@ -47,6 +47,14 @@ class DatasheetError(Exception):
 
 
 # INPUTS
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+
+
 def read_toml(path):
     try:
         with open(path, "rb") as handle:
@@ -94,11 +102,7 @@ def read_values(path, known_rows):
 
 
 def read_pending(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+    lines = read_text(path).splitlines()
     pending = []
     for number, line in enumerate(lines, start=1):
         if not line.strip():
@@ -122,11 +126,7 @@ def pending_reason(pending, name, check, item):
 
 def read_plots(path):
     """Figures that `make datasheet-plots` wrote; names may repeat (one line a curve)."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+    lines = read_text(path).splitlines()
     figures = {}
     for number, line in enumerate(lines, start=1):
         name, equals, value = line.partition(" = ")
@@ -151,11 +151,7 @@ def deck_cells(deck, cells):
         if path in seen:
             return
         seen.add(path)
-        try:
-            with open(path) as handle:
-                text = handle.read()
-        except OSError as error:
-            raise DatasheetError(f"cannot read {path}: {error.strerror}")
+        text = read_text(path)
         lines = []
         for line in text.splitlines():
             if line.startswith("+") and lines:
@@ -523,11 +519,7 @@ def write(arguments):
 
 
 def read_clock(path):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+    text = read_text(path)
     match = re.search(r"^\.param\s+tclk\s*=\s*([\d.]+)n\s*$", text, re.MULTILINE)
     if not match:
         raise DatasheetError(f"{path}: no .param tclk in ns")
