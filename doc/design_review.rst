@@ -149,9 +149,9 @@ figures are those of the README's results table, which names the run. "Crossings
        (0.1 mA watched at the operating point); ramp 3.8 us; the buffer and loop benches' sweeps
        refined only around the points they read
      - ``.ci/run`` prints signoff's CPU time; README records it with a 2-core estimate
-     - Open: 170.2, 207.4 and 214.5 core-minutes of signoff CPU in the CI runs of 19f5c1c,
-       d2b3e75 and 0a00551 (the same benches, with the model, the controller's bench and flow and
-       four faults), over the 200 limit in two (107 minutes on two cores at worst, inside 120);
+     - Open: 170.2, 207.4, 214.5 and 181.7 core-minutes of signoff CPU in the CI runs of
+       19f5c1c, d2b3e75, 0a00551 and 04f99b0 (the same benches, with the model, the controller's
+       bench and flow and four faults), over the 200 limit in two (107 minutes on two cores at worst, inside 120);
        0.9 to 1.2 core-minutes per simulated microsecond against 0.5 (pending
        ``budget:ci_time``)
    * - T4

@@ -58,8 +58,8 @@ Every figure below is from transistor-level ngspice with the OTA, the shunt buff
 comparator cells simulated from their C-only extraction and the ladder, the power unit and the
 clock buffer from their schematics (signoff's own table says "on the schematic" while any of the
 cells has no layout), from the CI runs of `.ci/run` on clean clones of commits `19f5c1c`,
-`d2b3e75` and `0a00551` (the same circuits and benches, signoff 1.6c, 2026-12-22; every figure of
-the whole-circuit configuration equal in all three), in which that configuration ended SIGNOFF OPEN (all
+`d2b3e75`, `0a00551` and `04f99b0` (the same circuits and benches, signoff 1.6c, 2026-12-22;
+every figure of the whole-circuit configuration equal in all four), in which that configuration ended SIGNOFF OPEN (all
 that failed is in `signoff/pending`), unless the row says otherwise. The datasheet lists every row
 with its typical and worst figures and its source. Corners are tt (1.8 V, 27 C), ss at 1.62 V
 cold (-40 C) and hot (125 C), and ff at 1.98 V cold and hot; mismatch rows draw fixed-seed
@@ -236,10 +236,11 @@ signoff's CPU time, printed by `make test` as "signoff CPU", in `.ci/run` runs o
 | `19f5c1c` | steady 4.2 us, droop 0.97 us; model, controller bench and flow, two more faults | 1375 s | 10213 s, 170.2 core-minutes (kumrel_buffer's configuration did not run: see below) |
 | `d2b3e75` | the same as `19f5c1c` | 1684 s | 12443 s, 207.4 core-minutes |
 | `0a00551` | the same as `19f5c1c` (documents only after `d2b3e75`) | 1719 s | 12869 s, 214.5 core-minutes |
+| `04f99b0` | the same as `19f5c1c` (the datasheet generator's file reading shared) | 1473 s | 10905 s, 181.7 core-minutes |
 
-The same benches took 170.2, 207.4 and 214.5 core-minutes in the last three runs, with equal
+The same benches took 170.2, 207.4, 214.5 and 181.7 core-minutes in the last four runs, with equal
 figures: the CPU time of eight runs sharing this machine moves by up to 25% from run to run, and
-two of the three runs are over the 200 core-minute limit (pending `budget:ci_time`). On a 2-core
+two of the four runs are over the 200 core-minute limit (pending `budget:ci_time`). On a 2-core
 machine 214.5 core-minutes is about 107 minutes of signoff, inside the 120-minute limit; the rest
 of `.ci/run` (the controller's builds, the layouts, the tests) takes under a minute. By bench in
 the run of `0a00551` (sums of each run's wall time, one ngspice thread a run): steady 119

@@ -307,8 +307,8 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
   95.35, 111.34, 106.02 and 100.70 mV at tt, phases 0 to 0.75 (95.39, 111.38, 106.06 and
   100.73 mV before).
 - **CI time with the model and the controller's flow.** The CI runs of 19f5c1c, d2b3e75 and
-  0a00551, with the same circuits and benches and equal figures, took 170.2, 207.4 and
-  214.5 core-minutes of signoff CPU (steady 86, 107 and 119, droop 35, 44 and 40 core-minutes by
+  0a00551 (and 04f99b0: 181.7), with the same circuits and benches and equal figures, took
+  170.2, 207.4 and 214.5 core-minutes of signoff CPU (steady 86, 107 and 119, droop 35, 44 and 40 core-minutes by
   the sums of each run's wall time): the CPU time of the same work moves by up to 25% between runs
   on this machine, so one run under the limit does not show the budget kept. The model bench, the controller's bench and flow and the
   two new faults take about 10 of it. Still open (`budget:ci_time`).
