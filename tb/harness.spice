@@ -11,7 +11,9 @@
 * droop (phase 0, VIN 1.62 V) 95.42 against 95.44 mV and recovery 33.99 against 34.00 ns; at
 * ss_cold, steady static error 6.403 against 6.402 mV and ripple 0.251 against 0.254 mV with no
 * shift in either. 3e-3 and 5e-3 made HI decide wrongly at ss_cold (HI high with VREG at 1.19 to
-* 1.20 V): 23 shifts in 1 us at 10 mA in a mismatch sample at 3e-3, 27 at 5e-3 at nominal.
+* 1.20 V): 23 shifts in 1 us at 10 mA in a mismatch sample at 3e-3, 27 at 5e-3 at nominal. The
+* cause is the step: one longer than the fine latch's regeneration (about 100 ps at ss_cold)
+* lands on the wrong side; these settings keep it to 45 to 60 ps there.
 .options klu reltol=2e-3
 
 * PARAMETERS

@@ -287,8 +287,8 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
   T122) one clock after a stretch of correct decisions, and units went 1, 2, 1, 2 at 2 mA
   (7 shifts, 11.4 mV of ripple), the same failure as RELTOL 3e-3. Rejected: the harness keeps
   ngspice's TRTOL of 1. HI's decision at ss_cold is sensitive to the simulator's tolerance, which
-  a comparator with 25 mV of overdrive should not be; its cause (a dynamic offset of the drawn
-  fine comparator at ss_cold is the first suspect) is not found yet. `method=gear` took 36% more
+  a comparator with 25 mV of overdrive should not be; its cause is in "Wrong decisions under
+  looser tolerances" below: the time step, not the comparator. `method=gear` took 36% more
   points than the trapezoidal rule at tt and ss_cold. Rejected.
 - **Supply rejection, one period.** Watching one period of the 1 MHz tone instead of two, from
   0.75 us, gave 20.95 against 20.91 dB at tt but 9.45 dB at ss_cold: a unit moved (6 to 7) inside
@@ -312,6 +312,37 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
   the sums of each run's wall time): the CPU time of the same work moves by up to 25% between runs
   on this machine, so one run under the limit does not show the budget kept. The model bench, the controller's bench and flow and the
   two new faults take about 10 of it. Still open (`budget:ci_time`).
+- **Wrong decisions under looser tolerances.** The steady deck at ss_cold (nominal, no
+  mismatch) with HI's inner nodes saved, each of the 839 clock cycles checked for a decision
+  against the sign of VREG - T122 at the rising edge: with `set xtrtol=2`, HI decided high in three
+  cycles with VREG 18 to 27 mV below T122, each with no unit on to shed (two at 0.1 mA, one
+  18 ns into the ramp), so no row saw them, and low once with VREG 5 mV above (13 units on, in
+  the ramp down). In each, the input pair had decided right (XP and XN 24 to 165 mV apart the
+  right way), and then one time step of 129 to 142 ps crossed the latch's regeneration, which
+  takes about 100 ps, and landed on the wrong side: in the first, from DP 1.66 V and DN 1.65 V to
+  DP 1.12 V and DN 1.22 V, with XN 100 mV below XP. With the
+  harness's settings (TRTOL 1, RELTOL 2e-3) the steps there are 45 to 60 ps, and the same check
+  finds no wrong decision in the same run. In the three mismatch samples at ss_cold, xtrtol 2
+  gave up to 19 shifts and 23.7 mV of ripple. The decision needs short steps; no tolerance
+  looser than the harness's is safe for the fine comparator at ss_cold.
+- **Other simulator settings.** On the first 0.6 us of the steady deck at tt (ngspice's own
+  counts, one run at a time): device bypass (`bypass=1`) took 26% less CPU, CHGTOL 3e-14 with
+  bypass 48% and CHGTOL 1e-13 with bypass 52%. On the whole deck at ss_cold: bypass alone moved
+  T120 by -25 mV and gave 79 mV of static error and one shift; CHGTOL 3e-14 alone kept the
+  figures (static error 6.58 mV, ripple 0.30 mV, no shift) but made four wrong HI decisions as
+  above; with bypass, 4 and 133 shifts. Rejected. A clock with no breakpoints (a tanh of a sine,
+  the same 50 ps edges and crossing times) took 25% fewer time points at tt but as many Newton
+  iterations, with more rejected steps: the same CPU (215 against 217 s). TMAX 500 ps changed
+  nothing. Rejected.
+- **Faster steady ramps.** Ramps of 0.1 us each, 0.25 us to settle and the 0.1 mA window from
+  60 ns (3.76 us, 10% less) gave no shift in the 23 runs of the CI's steady conditions, but the
+  units ended at other counts after the faster ramps: static error moved by up to 15.4 mV at
+  tt, 1.98 V, sample 1 (2 mA window), and by 21 mV at ff_hot, and ripple by 2.7 mV at tt, 1.62 V,
+  sample 4. That is a different path, not a faster run of the same one, and it misses the
+  1 mV keep rule at tt. Rejected; the deck keeps its 0.3 and 0.2 us ramps.
+- **Running eight at a time.** Eight copies of the same 0.6 us deck at once took 31.1 to 32.4 s
+  of CPU each, two copies 29.2 to 29.8 s: eight at a time costs about 7% more CPU than two, less
+  than the spread between CI runs.
 
 ## Datasheet
 
