@@ -145,15 +145,17 @@ figures are those of the README's results table, which names the run. "Crossings
      - CI cannot finish in 120 minutes on two cores
      - High
      - TMAX 250 ps, KLU, RELTOL 2e-3 (each checked against the earlier setting; 3e-3 and 5e-3
-       were rejected at ss_cold, as were xtrtol 2 and gear); droop runs 0.97 us; steady 4.2 us
+       were rejected at ss_cold, as were xtrtol 2 and CHGTOL 3e-14, since a longer step flips
+       the fine latch's decision; device bypass moved T120, gear took more points); droop runs
+       0.97 us; steady 4.2 us
        (0.1 mA watched at the operating point); ramp 3.8 us; the buffer and loop benches' sweeps
        refined only around the points they read
-     - ``.ci/run`` prints signoff's CPU time; README records it with a 2-core estimate
-     - Open: 170.2, 207.4, 214.5 and 181.7 core-minutes of signoff CPU in the CI runs of
-       19f5c1c, d2b3e75, 0a00551 and 04f99b0 (the same benches, with the model, the controller's
-       bench and flow and four faults), over the 200 limit in two (107 minutes on two cores at worst, inside 120);
-       0.9 to 1.2 core-minutes per simulated microsecond against 0.5 (pending
-       ``budget:ci_time``)
+     - ``.ci/run`` prints signoff's CPU time; README records it; ``taskset -c 0,1 bash
+       .ci/run`` on a clean clone for two cores
+     - Met: on two cores, 161.9 core-minutes of signoff CPU and 82 minutes of ``.ci/run``
+       (CI run of c21e5ad); on eight cores 170.2 to 214.5 core-minutes for the same benches
+       (runs of 19f5c1c, d2b3e75, 0a00551 and 04f99b0). The plan's 0.5 core-minutes per
+       simulated microsecond is not: about 0.85 (pending ``budget:ci_time``)
    * - T4
      - The phase margin will not survive extraction
      - High

@@ -311,7 +311,7 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
   170.2, 207.4 and 214.5 core-minutes of signoff CPU (steady 86, 107 and 119, droop 35, 44 and 40 core-minutes by
   the sums of each run's wall time): the CPU time of the same work moves by up to 25% between runs
   on this machine, so one run under the limit does not show the budget kept. The model bench, the controller's bench and flow and the
-  two new faults take about 10 of it. Still open (`budget:ci_time`).
+  two new faults take about 10 of it. See "CI on two cores" below.
 - **Wrong decisions under looser tolerances.** The steady deck at ss_cold (nominal, no
   mismatch) with HI's inner nodes saved, each of the 839 clock cycles checked for a decision
   against the sign of VREG - T122 at the rising edge: with `set xtrtol=2`, HI decided high in three
@@ -343,6 +343,13 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
 - **Running eight at a time.** Eight copies of the same 0.6 us deck at once took 31.1 to 32.4 s
   of CPU each, two copies 29.2 to 29.8 s: eight at a time costs about 7% more CPU than two, less
   than the spread between CI runs.
+- **CI on two cores.** `taskset -c 0,1 bash .ci/run` on a clean clone of c21e5ad (the same
+  benches and figures as the four runs above, signoff two runs at a time) took 161.9
+  core-minutes of signoff CPU and 82 minutes in all: steady 82.7, droop 33.1, ramp 16.2, supply
+  rejection 10.5, buffer 9.0 core-minutes. Each bench cost 1 to 21% less than in the eight-core
+  run of 04f99b0 (steady 90.4, droop 41.7). The 200 core-minute and 120-minute limits hold there;
+  the plan's 0.5 core-minutes per simulated microsecond (0.85 here) does not
+  (`budget:ci_time`).
 
 ## Datasheet
 
