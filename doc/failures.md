@@ -349,7 +349,9 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
   rejection 10.5, buffer 9.0 core-minutes. Each bench cost 1 to 21% less than in the eight-core
   run of 04f99b0 (steady 90.4, droop 41.7). The 200 core-minute and 120-minute limits hold there;
   the plan's 0.5 core-minutes per simulated microsecond (0.85 here) does not
-  (`budget:ci_time`).
+  (`budget:ci_time`). The same run of 62e0c30 (documents only after c21e5ad) took 177.1
+  core-minutes and 90 minutes, with steady 89.6 and buffer 11.4: 9% more for the same work, with
+  no other simulation on the machine.
 
 ## Datasheet
 
