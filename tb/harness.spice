@@ -12,8 +12,9 @@
 * ss_cold, steady static error 6.403 against 6.402 mV and ripple 0.251 against 0.254 mV with no
 * shift in either. 3e-3 and 5e-3 made HI decide wrongly at ss_cold (HI high with VREG at 1.19 to
 * 1.20 V): 23 shifts in 1 us at 10 mA in a mismatch sample at 3e-3, 27 at 5e-3 at nominal. The
-* cause is the step: one longer than the fine latch's regeneration (about 100 ps at ss_cold)
-* lands on the wrong side; these settings keep it to 45 to 60 ps there.
+* same failure under xtrtol 2, traced cycle by cycle, was a step longer than the fine latch's
+* regeneration (about 100 ps at ss_cold) landing on the wrong side; these settings took 45 to
+* 60 ps there (doc/failures.md).
 .options klu reltol=2e-3
 
 * PARAMETERS

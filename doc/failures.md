@@ -343,15 +343,13 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
 - **Running eight at a time.** Eight copies of the same 0.6 us deck at once took 31.1 to 32.4 s
   of CPU each, two copies 29.2 to 29.8 s: eight at a time costs about 7% more CPU than two, less
   than the spread between CI runs.
-- **CI on two cores.** `taskset -c 0,1 bash .ci/run` on a clean clone of c21e5ad (the same
-  benches and figures as the four runs above, signoff two runs at a time) took 161.9
-  core-minutes of signoff CPU and 82 minutes in all: steady 82.7, droop 33.1, ramp 16.2, supply
-  rejection 10.5, buffer 9.0 core-minutes. Each bench cost 1 to 21% less than in the eight-core
-  run of 04f99b0 (steady 90.4, droop 41.7). The 200 core-minute and 120-minute limits hold there;
-  the plan's 0.5 core-minutes per simulated microsecond (0.85 here) does not
-  (`budget:ci_time`). The same run of 62e0c30 (documents only after c21e5ad) took 177.1
-  core-minutes and 90 minutes, with steady 89.6 and buffer 11.4: 9% more for the same work, with
-  no other simulation on the machine.
+- **CI on two cores.** `taskset -c 0,1 bash .ci/run` on clean clones of c21e5ad and 62e0c30
+  (the same benches and figures as the four runs above, signoff two runs at a time) took 161.9
+  and 177.1 core-minutes of signoff CPU, 82 and 90 minutes in all (per bench in the README's
+  "Simulation time"). The first cost 1 to 21% less per bench than the eight-core run of 04f99b0;
+  the second, with no other simulation on the machine either, 9% more than the first. The 200
+  core-minute and 120-minute limits hold on two cores; the plan's 0.5 core-minutes per simulated
+  microsecond (0.83 to 0.93 there) does not (`budget:ci_time`).
 
 ## Datasheet
 
