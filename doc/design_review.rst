@@ -153,8 +153,9 @@ figures are those of the README's results table, which names the run. "Crossings
      - ``.ci/run`` prints signoff's CPU time; README records it; ``taskset -c 0,1 bash
        .ci/run`` on a clean clone for two cores
      - Met: on two cores, 161.9 and 177.1 core-minutes of signoff CPU and 82 and 90 minutes
-       of ``.ci/run`` (CI runs of c21e5ad and 62e0c30); on eight cores 170.2 to 214.5 core-minutes for the same benches
-       (runs of 19f5c1c, d2b3e75, 0a00551 and 04f99b0). The plan's 0.5 core-minutes per
+       of ``.ci/run`` (CI runs of c21e5ad and 62e0c30); on eight cores 170.2 to 224.4
+       core-minutes for the same benches, over 200 in three of five (runs of 19f5c1c, d2b3e75,
+       0a00551, 04f99b0 and 174015f). The plan's 0.5 core-minutes per
        simulated microsecond is not: 0.83 to 0.93 (pending ``budget:ci_time``)
    * - T4
      - The phase margin will not survive extraction

@@ -58,9 +58,9 @@ Every figure below is from transistor-level ngspice with the OTA, the shunt buff
 comparator cells simulated from their C-only extraction and the ladder, the power unit and the
 clock buffer from their schematics (signoff's own table says "on the schematic" while any of the
 cells has no layout), from the CI runs of `.ci/run` on clean clones of commits `19f5c1c`,
-`d2b3e75`, `0a00551`, `04f99b0`, `c21e5ad` and `62e0c30` (the last two on two cores; the same circuits and
-benches, signoff 1.6c, 2026-12-22 and 23; every figure of the whole-circuit configuration equal
-in all six), in which that configuration ended SIGNOFF OPEN (all
+`d2b3e75`, `0a00551`, `04f99b0`, `c21e5ad`, `62e0c30` (these two on two cores) and `174015f`
+(the same circuits and benches, signoff 1.6c, 2026-12-22 and 23; every figure of the
+whole-circuit configuration equal in all seven), in which that configuration ended SIGNOFF OPEN (all
 that failed is in `signoff/pending`), unless the row says otherwise. The datasheet lists every row
 with its typical and worst figures and its source. Corners are tt (1.8 V, 27 C), ss at 1.62 V
 cold (-40 C) and hot (125 C), and ff at 1.98 V cold and hot; mismatch rows draw fixed-seed
@@ -226,7 +226,7 @@ about 1 ns in the droop budget (pending `budget:ctrl_delay`). The flow's `make l
 ### Simulation time
 
 signoff's CPU time, printed by `make test` as "signoff CPU", in `.ci/run` runs on clean clones,
-on this machine's 8 cores (eight runs sharing it) except the last two, which ran on two of them as on
+on this machine's 8 cores (eight runs sharing it) except those marked two cores, which ran on two of them as on
 a 2-core machine (`taskset -c 0,1 bash .ci/run`: signoff then runs two at a time; no other
 simulation ran on the machine meanwhile):
 
@@ -242,6 +242,7 @@ simulation ran on the machine meanwhile):
 | `04f99b0` | the same as `19f5c1c` (the datasheet generator's file reading shared) | 1473 s | 10905 s, 181.7 core-minutes |
 | `c21e5ad`, two cores | the same as `19f5c1c` (a comment in the harness) | 4919 s | 9711 s, 161.9 core-minutes |
 | `62e0c30`, two cores | the same as `c21e5ad` (documents only) | 5397 s | 10627 s, 177.1 core-minutes |
+| `174015f`, eight cores | the same as `c21e5ad` (a comment and documents) | 1784 s | 13462 s, 224.4 core-minutes |
 
 On two cores the whole of `.ci/run` took 82 and 90 minutes, inside the 120-minute limit, and
 signoff 161.9 and 177.1 core-minutes, under the 200 core-minute limit: steady 82.7 and 89.6
@@ -249,9 +250,9 @@ core-minutes (23 runs of 4.2 us), droop 33.1 and 32.1 (40 runs of 0.97 us), ramp
 supply rejection 10.5 and 12.2, buffer 9.0 and 11.4, loop 3.7 and 3.8, and the model, the
 controller's bench and flow, the faults and the five cells about 7 (sums of each run's wall
 time, one ngspice thread a run). The two runs did the same work with nothing else simulating on
-the machine, so their 9% apart is this machine's own spread. The same benches took 170.2, 207.4, 214.5 and
-181.7 core-minutes in the four runs on eight cores, with equal figures: the CPU time of the same
-work moves by up to 25% there. Eight runs at once account for some of it (eight copies of one
+the machine, so their 9% apart is this machine's own spread. The same benches took 170.2, 207.4, 214.5, 181.7 and
+224.4 core-minutes in the five runs on eight cores, with equal figures: the CPU time of the same
+work moves by up to 32% there, and three of the five are over 200. Eight runs at once account for some of it (eight copies of one
 deck at once cost about 7% more CPU each than two); the rest is not accounted for. The whole-circuit decks cost about 0.83 to 0.93 core-minutes
 per simulated microsecond on two cores and up to 1.2 on eight, against the plan's 0.5 (pending
 `budget:ci_time`); the looser simulator settings tried, which would take most of the rest, cost

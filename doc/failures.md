@@ -349,7 +349,8 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
   "Simulation time"). The first cost 1 to 21% less per bench than the eight-core run of 04f99b0;
   the second, with no other simulation on the machine either, 9% more than the first. The 200
   core-minute and 120-minute limits hold on two cores; the plan's 0.5 core-minutes per simulated
-  microsecond (0.83 to 0.93 there) does not (`budget:ci_time`).
+  microsecond (0.83 to 0.93 there) does not (`budget:ci_time`). The eight-core run of 174015f,
+  after them, took 224.4 core-minutes for the same work.
 
 ## Datasheet
 
