@@ -1,31 +1,40 @@
-SHELL := /bin/bash
+# bash for the recipes' time keyword and TIMEFORMAT; found on PATH, as every other tool
+SHELL := bash
 BUILD := build
 SCRATCH := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/ctrl)
 RTL := rtl/kumrel_ctrl.sv rtl/kumrel_ctrl_cosim.sv
 
 .PHONY: rtl ctrl-syn ctrl-reset test-tools layout
 
+# WHAT A RUN OF THE WHOLE CIRCUIT NEEDS
+# signoff/kumrel.toml co-simulates the controller (build/kumrel_ctrl.so, from rtl) and simulates the
+# drawn cells from build/layout/ (layout), so every target that runs it builds both first; only
+# the quiescent bench, which make test runs, also reads the synthesised controller (ctrl-syn)
+CIRCUIT := rtl layout
+
 # CONTROLLER FOR D_COSIM
 # vlnggen names its output after a .v source only, so a .sv build comes out as .so and is renamed.
+# It runs in build/vlnggen, two folders below the root, so the sources are named from there.
 rtl: $(BUILD)/kumrel_ctrl.so
 
 $(BUILD)/kumrel_ctrl.so: $(RTL)
 	rm -rf $(BUILD)/vlnggen
 	mkdir -p $(BUILD)/vlnggen
-	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module kumrel_ctrl_cosim -Wall $(abspath $(RTL)) > vlnggen.log 2>&1 \
+	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module kumrel_ctrl_cosim -Wall $(RTL:%=../../%) > vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
 	test -f $(BUILD)/vlnggen/.so || { cat $(BUILD)/vlnggen/vlnggen.log; exit 1; }
 	mv $(BUILD)/vlnggen/.so $@
 
 # CONTROLLER NETLIST FOR THE QUIESCENT ESTIMATE
-# A plain Yosys mapping on the kit's typical Liberty; the controller's flow is separate
+# A plain Yosys mapping on the kit's typical Liberty; the controller's flow is separate.
+# ABC's scratch files go to build/ctrl/tmp, whatever TMPDIR the caller has.
 LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 ctrl-syn: $(BUILD)/ctrl/kumrel_ctrl_syn.v
 
 $(BUILD)/ctrl/kumrel_ctrl_syn.v: rtl/kumrel_ctrl.sv
-	mkdir -p $(BUILD)/ctrl
-	TMPDIR=/tmp yosys -q -l $(BUILD)/ctrl/synth.log -p "read_verilog -sv rtl/kumrel_ctrl.sv; \
+	mkdir -p $(BUILD)/ctrl/tmp
+	TMPDIR=$(BUILD)/ctrl/tmp yosys -q -l $(BUILD)/ctrl/synth.log -p "read_verilog -sv rtl/kumrel_ctrl.sv; \
 		synth -top kumrel_ctrl -flatten; dfflibmap -liberty $(LIBERTY_TT); \
 		abc -liberty $(LIBERTY_TT); opt_clean; write_verilog -noattr $@"
 
@@ -37,9 +46,9 @@ ctrl-reset:
 
 # CONTROLLER BENCH AGAINST THE MODEL
 # Verilator replays per-cycle traces through the RTL. The bench is first run on a planted
-# mismatch, which must count failures, and on a garbled trace, which must be refused. The
-# model's five traces are generated at tt when the model is there; the trace written from the
-# stepping rules in tests/cases is always replayed.
+# mismatch, which must count failures, and on a garbled trace, which must be refused. Then it
+# replays the model's five traces, generated from its parameters at tt, and the trace written
+# from the stepping rules in tests/cases. A missing model or parameter file fails the bench.
 CTRL_BENCH := $(SCRATCH)/ctrl_bench
 CTRL_SCENARIOS := droop shed sat_hold zone reset
 MODEL := model/kumrel.py
@@ -48,6 +57,8 @@ MODEL_PARAMS := tests/cases/model_params_tt.json
 .PHONY: ctrl-bench ctrl-flow
 
 ctrl-bench:
+	test -f $(MODEL) || { echo "ctrl-bench: $(MODEL) is missing" >&2; exit 1; }
+	test -f $(MODEL_PARAMS) || { echo "ctrl-bench: $(MODEL_PARAMS) is missing" >&2; exit 1; }
 	rm -rf $(CTRL_BENCH)
 	mkdir -p $(CTRL_BENCH)
 	verilator --binary --timing --no-sched-zero-delay -Wall -j 1 --top-module kumrel_ctrl_bench_tb \
@@ -61,18 +72,13 @@ ctrl-bench:
 	! $(CTRL_BENCH)/obj/bench +verilator+quiet +traces=$(CTRL_BENCH)/garbled.txt > $(CTRL_BENCH)/garbled.log 2>&1 \
 		|| { echo "ctrl-bench: the garbled trace was not refused" >&2; exit 1; }
 	: > $(CTRL_BENCH)/traces.txt
-	if [ -f $(MODEL) ]; then \
-		test -f $(MODEL_PARAMS) || { echo "ctrl-bench: $(MODEL_PARAMS) is missing" >&2; exit 1; }; \
-		for scenario in $(CTRL_SCENARIOS); do \
-			python3 $(MODEL) trace --params $(MODEL_PARAMS) --scenario $$scenario \
-				--out $(CTRL_BENCH)/$$scenario.csv || exit 1; \
-			test -s $(CTRL_BENCH)/$$scenario.csv \
-				|| { echo "ctrl-bench: the model wrote no $$scenario trace" >&2; exit 1; }; \
-			echo $(CTRL_BENCH)/$$scenario.csv >> $(CTRL_BENCH)/traces.txt; \
-		done; \
-	else \
-		echo "ctrl-bench: $(MODEL) is not built, so no model trace is replayed"; \
-	fi
+	for scenario in $(CTRL_SCENARIOS); do \
+		python3 $(MODEL) trace --params $(MODEL_PARAMS) --scenario $$scenario \
+			--out $(CTRL_BENCH)/$$scenario.csv || exit 1; \
+		test -s $(CTRL_BENCH)/$$scenario.csv \
+			|| { echo "ctrl-bench: the model wrote no $$scenario trace" >&2; exit 1; }; \
+		echo $(CTRL_BENCH)/$$scenario.csv >> $(CTRL_BENCH)/traces.txt; \
+	done
 	echo tests/cases/ctrl_trace_rules.csv >> $(CTRL_BENCH)/traces.txt
 	$(CTRL_BENCH)/obj/bench +verilator+quiet +traces=$(CTRL_BENCH)/traces.txt
 
@@ -90,15 +96,20 @@ ctrl-flow:
 		$(CTRL_FLOW_LOGS)/5_2_route.log
 
 # LAYOUT
-# One Magic script a drawn cell, each writing build/layout/CELL.mag from the kit's device generators
+# One Magic script a drawn cell, each writing build/layout/CELL.mag from the kit's device generators;
+# Magic reads its commands from the script, and an empty stdin keeps it from waiting for more
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS_DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/kumrel_*.tcl))
 
 layout: $(CELLS_DRAWN:%=$(BUILD)/layout/%.mag)
 
+# The two comparator cells draw their StrongARM from one file of shared procedures
+$(BUILD)/layout/kumrel_comparator.mag $(BUILD)/layout/kumrel_comparator_fine.mag: layout/strongarm.tcl
+
 $(BUILD)/layout/%.mag: layout/%.tcl
 	mkdir -p $(BUILD)/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 </dev/null \
+	rm -f $@
+	: | magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 \
 		|| { cat $(BUILD)/layout/$*.log; exit 1; }
 	test -f $@ || { cat $(BUILD)/layout/$*.log; exit 1; }
 
@@ -112,7 +123,7 @@ test-tools:
 # The worst corners are read from the values of a sign-off run (VALUES).
 VALUES ?= $(BUILD)/signoff/kumrel/spec/values.csv
 .PHONY: datasheet-plots
-datasheet-plots: rtl layout
+datasheet-plots: $(CIRCUIT)
 	python3 -m pip install --quiet --disable-pip-version-check numpy matplotlib
 	python3 tools/datasheet_plots.py --values $(VALUES) --out $(BUILD)/datasheet --plots doc/plots
 
@@ -123,7 +134,7 @@ MODEL_RUNS := $(BUILD)/model_corners
 MODEL_TT := tests/cases/model_params_tt.json
 .PHONY: model-corners model-stability model-limit-cycle model-itae model-static model-studies
 
-model-corners:
+model-corners: $(CIRCUIT)
 	signoff sim signoff/kumrel.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.62,1.98 \
 		--at phase=0 --samples 0 -j 2 --out $(MODEL_RUNS)
 
@@ -143,7 +154,8 @@ model-studies: model-stability model-limit-cycle model-itae model-static
 
 # CORNER CROSSINGS (outside CI)
 # Each block's shortest bench at the crossings the sign-off corners leave out; the table is
-# written to doc/crossings.md, misses too, and the target then fails if any row missed
+# written to doc/crossings.md, misses too, and the target then fails if any row missed.
+# crossings/kumrel_crossings.toml runs every cell from its schematic, so it needs no layout
 .PHONY: crossings
 crossings: rtl
 	signoff sim crossings/kumrel_crossings.toml unit ota buffer passa comparator ladder clkbuf loop startup \
@@ -154,7 +166,7 @@ crossings: rtl
 # SWEEP ACROSS ONE UNIT STEP (outside CI; design review R1)
 # 8.5 to 10 mA in 4 us at the slow corners (VIN 1.62 V), where a saturated share would park VREG
 .PHONY: sweep
-sweep: rtl
+sweep: $(CIRCUIT)
 	status=0; for corner in ss_hot ss_cold; do \
 		signoff sim signoff/kumrel.toml sweep --corner $$corner --samples 0 --out $(BUILD)/sweep_$$corner || status=1; \
 	done; exit $$status
@@ -165,7 +177,7 @@ sweep: rtl
 .DEFAULT_GOAL := droop
 all: droop
 
-droop: rtl
+droop: $(CIRCUIT)
 	signoff sim signoff/kumrel.toml droop --corner tt --at vdd=1.62
 
 # What CI runs
@@ -173,7 +185,7 @@ droop: rtl
 # runs is printed, since CI must stay within 200 core-minutes
 SIGNOFF_CONFIGS := signoff/kumrel.toml $(filter-out signoff/kumrel.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-test: rtl ctrl-syn layout test-tools
+test: $(CIRCUIT) ctrl-syn test-tools
 	@status=0; TIMEFORMAT='signoff CPU: %U s user, %S s system, %R s wall'; \
 	time { for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; }; \
 	exit $$status

@@ -81,13 +81,16 @@ XMX cascode cascode VREG VREG sky130_fd_pr__pfet_01v8 W=6 L=0.3 nf=1 ad=1.74 as=
 XMCS cascode VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCE cascode enable_2 cascode_sink VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCB cascode_sink VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* NMOS mirror of the replica: 7 fingers in, 1 to MX, 3 (of 1.9 um) against the share copy
+* NMOS mirror of the replica: 7 fingers in, 1 to MX, 3 (of 1.15 um) against the share copy.
+* The trip is set here alone (U1): 3 x 1.15 um against 14 um, 0.25 of the replica, for half a
+* unit's trip, where 3 x 1.9 um set a whole unit's. The trip moves faster than the width: 3 x 1.0
+* um tripped at 0.53 units at ss_cold, VIN 1.62 V, under the 0.55 that C1 asks, and 3 x 1.2 um at
+* 0.68 to 0.79 units over corners, more share than needed (buffer bench, nominal)
 XMN3 replica_sink replica_sink VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
 XMN4 cascode replica_sink VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN5 trip replica_sink VSS VSS sky130_fd_pr__nfet_01v8 W=5.7 L=0.5 nf=3 ad=1.102 as=1.102 pd=8.56 ps=8.56
-* Share copy: one PASSA finger, a 32nd of the share, against 0.41 of a tenth of a unit: SAT
-* trips at 1.22 to 1.29 units of share over corners and VIN (nominal), above the 1.1 units that leave
-* the analog path sourcing after an add
+XMN5 trip replica_sink VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=0.5 nf=3 ad=0.667 as=0.667 pd=5.76 ps=5.76
+* Share copy: one PASSA finger, a 32nd of the share, against 0.25 of a tenth of a unit: SAT
+* trips above the 1.1 half units that leave the analog path sourcing after a half-unit add
 XMSC copy VG VIN VIN sky130_fd_pr__pfet_01v8 W=6 L=0.3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Drain switch: the copy draws nothing while the replica is off (4 uA at 0.1 mA of share)
 XMSS trip enable_b copy VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -28,12 +28,15 @@ XCKPIN VSS clk_int VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.2
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 .model ctrl d_cosim simulation="$ROOT/build/kumrel_ctrl.so" delay=2.5n
 ACTRL_IN [clk_int RST_N lo mid hi sat] [clk_d rst_n_d lo_d mid_d hi_d sat_d] ctrl_in
+* The first output is the half unit's enable, then en[15:0]
 ACTRL [clk_d rst_n_d lo_d mid_d hi_d sat_d]
-+ [en15_d en14_d en13_d en12_d en11_d en10_d en9_d en8_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d] ctrl
-ACTRL_OUT [en15_d en14_d en13_d en12_d en11_d en10_d en9_d en8_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d]
-+ [en15 en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2 en1 en0] ctrl_out
++ [enh_d en15_d en14_d en13_d en12_d en11_d en10_d en9_d en8_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d] ctrl
+ACTRL_OUT [enh_d en15_d en14_d en13_d en12_d en11_d en10_d en9_d en8_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d]
++ [en_half en15 en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2 en1 en0] ctrl_out
 
 * POWER UNITS
+* Sixteen whole units and the half unit, which SAT and HI move (U1): 16.5 units in all
+XUHALF VIN VSS en_half VREG kumrel_unit_half
 XU0 VIN VSS en0 VREG kumrel_unit
 XU1 VIN VSS en1 VREG kumrel_unit
 XU2 VIN VSS en2 VREG kumrel_unit

@@ -20,7 +20,7 @@ set size(MX)  {6 0.3 1}
 set size(MCE) {1 0.15}
 set size(MN3) {2 0.5 7}
 set size(MN4) {2 0.5 1}
-set size(MN5) {1.9 0.5 3}
+set size(MN5) {1.15 0.5 3}
 set size(MSS) {2 0.15}
 set size(MTL) {0.42 0.15}
 # inverters: PMOS and NMOS finger widths, L 0.15

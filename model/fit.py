@@ -121,8 +121,12 @@ def deck_timing(vdd, phase):
     cosim = re.search(r"(?im)^\.model\s+\S+\s+d_cosim\s.*\bdelay\s*=\s*(\S+)", top)
     adc = re.search(r"(?im)^\.model\s+\S+\s+adc_bridge\s.*\brise_delay\s*=\s*(\S+)", top)
     dac = re.search(r"(?im)^\.model\s+\S+\s+dac_bridge\s.*\bt_rise\s*=\s*(\S+)", top)
-    units = len(re.findall(r"(?im)^X\S+\s.*\skumrel_unit\s*$", top))
-    if not (cosim and adc and dac and units):
+    # POWER UNITS
+    # Whole units and half units by their cells; a half unit counts as half, so the top's 16
+    # whole units and its one half unit are 16.5 units
+    whole = len(re.findall(r"(?im)^X\S+\s.*\skumrel_unit\s*$", top))
+    halves = len(re.findall(r"(?im)^X\S+\s.*\skumrel_unit_half\s*$", top))
+    if not (cosim and adc and dac and whole):
         raise FitError("circuits/kumrel_ldo.spice: controller bridges or power units not found")
 
     with open(os.path.join(ROOT, "rtl", "kumrel_ctrl.sv")) as handle:
@@ -131,13 +135,21 @@ def deck_timing(vdd, phase):
     shed = re.search(r"parameter\s+int\s+SHED\s*=\s*(\d+)", rtl)
     if not (k and shed):
         raise FitError("rtl/kumrel_ctrl.sv: K or SHED not found")
+    # The register drives en[N-1:0], one whole unit a bit, and one half unit
+    en = re.search(r"output\s+logic\s+\[(\d+):0\]\s+en\b", rtl)
+    half = re.search(r"output\s+logic\s+half\b", rtl)
+    if not (en and half):
+        raise FitError("rtl/kumrel_ctrl.sv: outputs en[N-1:0] and half not found")
+    if whole != int(en[1]) + 1 or halves != 1:
+        raise FitError(f"circuits/kumrel_ldo.spice has {whole} whole and {halves} half units; "
+                       f"the controller drives {int(en[1]) + 1} and one")
 
     return {
         "period_ns": scope["tclk"] * 1e9,
         "first_rise_ns": first_rise * 1e9,
         "k": int(k[1]),
         "shed_edges": int(shed[1]),
-        "units": units,
+        "units": whole + 0.5 * halves,
         "output_delay_ns": (number(cosim[1]) + number(adc[1])) * 1e9,
         "bridge_edge_ps": number(dac[1]) * 1e12,
         "load_ns": [1e9 * t for t in load[0::2]],
@@ -149,16 +161,21 @@ def deck_timing(vdd, phase):
 # BLOCK FITS
 
 def fit_unit(folder, log):
-    dc = table(folder, "unit_dc.txt", ["v(vreg)", "iu_on", "iu_off"])
-    return {
-        "vreg_v": dc["v(vreg)"].tolist(),
-        "on_ma": (dc["iu_on"] * 1e3).tolist(),
-        "off_ma": (dc["iu_off"] * 1e3).tolist(),
-        "on_delay_ps": printed(log, "unit_on_delay_ps"),
-        "off_delay_ps": printed(log, "unit_off_delay_ps"),
-        "on_edge_ps": printed(log, "unit_on_edge_ps"),
-        "off_edge_ps": printed(log, "unit_off_edge_ps"),
-    }
+    """The whole unit and the half unit, each from its own cell in the unit deck."""
+    dc = table(folder, "unit_dc.txt", ["v(vreg)", "iu_on", "iu_off", "ih_on", "ih_off"])
+
+    def cell(on, off, prefix):
+        return {
+            "vreg_v": dc["v(vreg)"].tolist(),
+            "on_ma": (dc[on] * 1e3).tolist(),
+            "off_ma": (dc[off] * 1e3).tolist(),
+            "on_delay_ps": printed(log, f"{prefix}_on_delay_ps"),
+            "off_delay_ps": printed(log, f"{prefix}_off_delay_ps"),
+            "on_edge_ps": printed(log, f"{prefix}_on_edge_ps"),
+            "off_edge_ps": printed(log, f"{prefix}_off_edge_ps"),
+        }
+
+    return cell("iu_on", "iu_off", "unit"), cell("ih_on", "ih_off", "half")
 
 
 def fit_decap(log):
@@ -292,6 +309,7 @@ def fit(folder, header, netlist, corner, vdd, phase):
     logs = {name: run_deck(name, folder, header, netlist) for name in DECKS}
     timing = deck_timing(vdd, phase)
     comparators = fit_comparators(folder, logs["comparators"], vdd)
+    unit, half_unit = fit_unit(folder, logs["unit"])
     clock = {"period_ns": timing["period_ns"], "first_rise_ns": timing["first_rise_ns"],
              "buffer_rise_ps": comparators.pop("buffer_rise_ps"),
              "buffer_fall_ps": comparators.pop("buffer_fall_ps")}
@@ -305,7 +323,8 @@ def fit(folder, header, netlist, corner, vdd, phase):
         "clock": clock,
         "controller": {key: timing[key] for key in ("k", "shed_edges", "units", "output_delay_ns",
                                                     "bridge_edge_ps")},
-        "unit": fit_unit(folder, logs["unit"]),
+        "unit": unit,
+        "half_unit": half_unit,
         "decap": fit_decap(logs["decap"]),
         "comparators": comparators,
         "analog": fit_analog(folder, logs["analog"]),
@@ -314,11 +333,19 @@ def fit(folder, header, netlist, corner, vdd, phase):
     }
 
 
-def environment(name):
+def environment(name, how="run this through signoff (bench model)"):
     value = os.environ.get(name)
     if not value:
-        raise FitError(f"${name} is not set: run this through signoff (bench model)")
+        raise FitError(f"${name} is not set: {how}")
     return value
+
+
+def environment_number(name, how="run this through signoff (bench model)"):
+    value = environment(name, how)
+    try:
+        return float(value)
+    except ValueError:
+        raise FitError(f"${name} is {value!r}, not a number")
 
 
 def main():
@@ -327,8 +354,11 @@ def main():
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         corner = environment("SIGNOFF_CORNER")
-        vdd = float(environment("SIGNOFF_VDD"))
-        phase = float(os.environ.get("SIGNOFF_PHASE", "0"))
+        vdd = environment_number("SIGNOFF_VDD")
+        # The step's clock phase: the bench runs at each phase of the droop rows, and no phase is
+        # taken for a missing one
+        phase = environment_number("SIGNOFF_PHASE", "run the model bench at a clock phase "
+                                   "(signoff sim signoff/kumrel.toml model --at phase=0)")
         parameters = fit(folder, header, netlist, corner, vdd, phase)
         path = os.path.join(folder, "model_params.json")
         with open(path, "w") as handle:

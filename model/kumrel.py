@@ -24,12 +24,16 @@ class ModelError(Exception):
 
 
 # PARAMETERS
-# Every number comes from model_params.json, which model/fit.py writes from block benches
+# Every number comes from model_params.json, which model/fit.py writes from block benches.
+# controller.units counts the top's power units with the half unit as half (16.5); the half unit,
+# kumrel_unit_half, has its own current table and edges, measured by the unit deck
+# (tb/model/unit.spice) on its own cell, in the group half_unit.
 
+CELL_KEYS = ["vreg_v", "on_ma", "off_ma", "on_delay_ps", "off_delay_ps", "on_edge_ps", "off_edge_ps"]
 REQUIRED = {
     "clock": ["period_ns", "first_rise_ns", "buffer_rise_ps", "buffer_fall_ps"],
     "controller": ["k", "shed_edges", "output_delay_ns", "bridge_edge_ps", "units"],
-    "unit": ["vreg_v", "on_ma", "off_ma", "on_delay_ps", "off_delay_ps", "on_edge_ps", "off_edge_ps"],
+    "unit": CELL_KEYS,
     "decap": ["vreg_v", "cap_pf"],
     "comparators": ["tap_114_v", "tap_120_v", "tap_122_v", "lo_offset_mv", "mid_offset_mv",
                     "hi_offset_mv", "lo_delay_ps", "mid_delay_ps", "hi_delay_ps"],
@@ -37,7 +41,8 @@ REQUIRED = {
                "ota_pole_hz", "ota_delay_ns", "inner_share_ma", "inner_pole_hz", "inner_delay_ns",
                "sat_trip_ma"],
 }
-TABLES = {("unit", "vreg_v"), ("unit", "on_ma"), ("unit", "off_ma"), ("decap", "vreg_v"),
+TABLES = {("unit", "vreg_v"), ("unit", "on_ma"), ("unit", "off_ma"),
+          ("half_unit", "vreg_v"), ("half_unit", "on_ma"), ("half_unit", "off_ma"), ("decap", "vreg_v"),
           ("decap", "cap_pf"), ("analog", "vreg_v"), ("analog", "out_v"), ("analog", "share_ma"),
           ("analog", "inner_share_ma"), ("analog", "inner_pole_hz"), ("analog", "inner_delay_ns")}
 
@@ -54,24 +59,38 @@ def load_parameters(path):
     return parameters
 
 
+def unit_count(parameters):
+    """controller.units as whole units and a half unit (16.5 is sixteen and one)."""
+    units = parameters["controller"]["units"]
+    whole = int(units)
+    if units < 1 or units - whole not in (0, 0.5):
+        raise ModelError(f"controller.units is {units}: not a whole number of units, or one half more")
+    return whole, units - whole == 0.5
+
+
 def check_parameters(parameters, where="parameters"):
     if not isinstance(parameters, dict):
         raise ModelError(f"{where}: not a JSON object")
+    required = dict(REQUIRED)
     for group, keys in REQUIRED.items():
         if not isinstance(parameters.get(group), dict):
             raise ModelError(f"{where}: no group {group!r}")
-        for key in keys:
-            value = parameters[group].get(key)
-            if (group, key) in TABLES:
-                if (not isinstance(value, list) or len(value) < 2
-                        or not all(isinstance(x, (int, float)) and math.isfinite(x) for x in value)):
-                    raise ModelError(f"{where}: {group}.{key} is not a table of numbers")
-            elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ModelError(f"{where}: {group}.{key} is missing or not a number")
+        check_numbers(parameters, group, keys, where)
+    try:
+        _, half = unit_count(parameters)
+    except ModelError as error:
+        raise ModelError(f"{where}: {error}")
+    if half:
+        # A top with a half unit needs its cell's figures
+        if not isinstance(parameters.get("half_unit"), dict):
+            raise ModelError(f"{where}: controller.units has a half unit but there is no group 'half_unit'")
+        check_numbers(parameters, "half_unit", CELL_KEYS, where)
+        required["half_unit"] = CELL_KEYS
     for group, x, y in (("unit", "vreg_v", "on_ma"), ("unit", "vreg_v", "off_ma"),
+                        ("half_unit", "vreg_v", "on_ma"), ("half_unit", "vreg_v", "off_ma"),
                         ("decap", "vreg_v", "cap_pf"), ("analog", "vreg_v", "out_v"),
                         ("analog", "vreg_v", "share_ma"), ("analog", "inner_share_ma", "inner_pole_hz")):
-        if len(parameters[group][x]) != len(parameters[group][y]):
+        if group in required and len(parameters[group][x]) != len(parameters[group][y]):
             raise ModelError(f"{where}: {group}.{x} and {group}.{y} differ in length")
     analog = parameters["analog"]
     if not 0 <= analog["min_share_ma"] < analog["sat_trip_ma"] < analog["full_share_ma"]:
@@ -80,8 +99,19 @@ def check_parameters(parameters, where="parameters"):
         raise ModelError(f"{where}: a pole is not positive")
     if min(analog["inner_delay_ns"]) < 0 or analog["ota_delay_ns"] < 0:
         raise ModelError(f"{where}: a delay is negative")
-    if parameters["controller"]["units"] < 1 or parameters["controller"]["k"] < 1:
-        raise ModelError(f"{where}: controller with no units or no SAT hold")
+    if parameters["controller"]["k"] < 1:
+        raise ModelError(f"{where}: controller with no SAT hold")
+
+
+def check_numbers(parameters, group, keys, where):
+    for key in keys:
+        value = parameters[group].get(key)
+        if (group, key) in TABLES:
+            if (not isinstance(value, list) or len(value) < 2
+                    or not all(isinstance(x, (int, float)) and math.isfinite(x) for x in value)):
+                raise ModelError(f"{where}: {group}.{key} is not a table of numbers")
+        elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{where}: {group}.{key} is missing or not a number")
 
 
 def uniform(x, y, low, high):
@@ -93,7 +123,11 @@ def uniform(x, y, low, high):
 
 
 class Loop:
-    """C dV/dt = n(t) Iu(V) + IA(t) - Iload(t), with the clocked controller of rtl/kumrel_ctrl.sv."""
+    """C dV/dt = n(t) Iu(V) + h(t) Ih(V) + IA(t) - Iload(t), with the controller of rtl/kumrel_ctrl.sv.
+
+    n(t) is the number of whole units conducting and h(t) the half unit's conduction, each 0 to 1
+    through its own gate edge; off units leak their off currents.
+    """
 
     def __init__(self, parameters, unit_scale=1.0, analog=True, zone=True, time_step=TIME_STEP):
         check_parameters(parameters)
@@ -108,12 +142,15 @@ class Loop:
         self.fall_delay = clock["buffer_fall_ps"] * 1e-12
         self.k = int(controller["k"])
         self.shed_edges = int(controller["shed_edges"])
-        self.units = int(controller["units"])
+        self.units = controller["units"]
+        self.whole_units, self.half_unit = unit_count(parameters)
         self.output_delay = controller["output_delay_ns"] * 1e-9 + controller["bridge_edge_ps"] * 0.5e-12
 
         # VREG RANGE
         # Where every block bench's table has a value
-        tables = (unit["vreg_v"], parameters["decap"]["vreg_v"], share["vreg_v"])
+        tables = [unit["vreg_v"], parameters["decap"]["vreg_v"], share["vreg_v"]]
+        if self.half_unit:
+            tables.append(parameters["half_unit"]["vreg_v"])
         self.table_low = max(min(x) for x in tables)
         self.table_high = min(max(x) for x in tables)
         if self.table_high - self.table_low < 0.1:
@@ -123,13 +160,31 @@ class Loop:
             return uniform(x, y, self.table_low, self.table_high)
 
         # UNITS
-        self.unit_on = [unit_scale * 1e-3 * i for i in on_grid(unit["vreg_v"], unit["on_ma"])]
-        self.unit_off = [1e-3 * i for i in on_grid(unit["vreg_v"], unit["off_ma"])]
-        self.on_delay = unit["on_delay_ps"] * 1e-12
-        self.off_delay = unit["off_delay_ps"] * 1e-12
-        # A linear ramp whose 10 to 90% time is the measured edge
-        self.on_ramp = max(unit["on_edge_ps"] * 1e-12 / 0.8, self.time_step)
-        self.off_ramp = max(unit["off_edge_ps"] * 1e-12 / 0.8, self.time_step)
+        # unit_scale scales the on current of every unit, the half unit's too
+        def cell(figures):
+            return {
+                "on": [unit_scale * 1e-3 * i for i in on_grid(figures["vreg_v"], figures["on_ma"])],
+                "off": [1e-3 * i for i in on_grid(figures["vreg_v"], figures["off_ma"])],
+                "on_delay": figures["on_delay_ps"] * 1e-12,
+                "off_delay": figures["off_delay_ps"] * 1e-12,
+                # A linear ramp whose 10 to 90% time is the measured edge
+                "on_ramp": max(figures["on_edge_ps"] * 1e-12 / 0.8, self.time_step),
+                "off_ramp": max(figures["off_edge_ps"] * 1e-12 / 0.8, self.time_step),
+            }
+
+        whole = cell(unit)
+        self.unit_on, self.unit_off = whole["on"], whole["off"]
+        if self.half_unit:
+            # The half unit's own cell in the unit deck, not half of the whole unit: it has half
+            # the fingers but its own inverter, so its edges are its own
+            half = cell(parameters["half_unit"])
+        else:
+            # A parameter set with a whole number of units has no half cell: the register's half
+            # bit then drives nothing
+            half = dict(whole, on=[0.0] * len(whole["on"]), off=[0.0] * len(whole["off"]))
+        self.half_on, self.half_off = half["on"], half["off"]
+        # One entry a register bit, en[0] to en[N-1], then the half unit
+        self.cells = [whole] * self.whole_units + [half]
         self.capacitance = [1e-12 * c for c in on_grid(parameters["decap"]["vreg_v"], parameters["decap"]["cap_pf"])]
 
         # COMPARATORS
@@ -200,14 +255,25 @@ class Loop:
     def inner_delay_steps(self, share):
         return self.delay_by_share[min(int(share / SHARE_STEP), len(self.delay_by_share) - 1)]
 
+    def register(self, units_on):
+        """en and half for a count of units in half units (4.5 is en[3:0] and the half unit)."""
+        whole = int(units_on)
+        half = units_on - whole
+        if units_on < 0 or half not in (0, 0.5) or whole > self.whole_units or (half and not self.half_unit):
+            raise ModelError(f"{units_on} units: not a count that the register holds")
+        return (1 << whole) - 1, int(half == 0.5)
+
     def equilibrium(self, load, units_on=0):
         """VREG, OUT and share where the units and the analog path carry the load."""
         low, high = self.table_low + TABLE_STEP, self.table_high - TABLE_STEP
+        en, half = self.register(units_on)
+        whole = bin(en).count("1")
 
         def excess(vreg):
             i, f = self.index(vreg)
-            units = (units_on * self.lookup(self.unit_on, i, f)
-                     + (self.units - units_on) * self.lookup(self.unit_off, i, f))
+            units = (whole * self.lookup(self.unit_on, i, f)
+                     + (self.whole_units - whole) * self.lookup(self.unit_off, i, f)
+                     + self.lookup(self.half_on if half else self.half_off, i, f))
             share = self.share_target(self.lookup(self.out_static, i, f)) if self.analog else 0.0
             return units + share - load
 
@@ -228,13 +294,14 @@ class Loop:
     def run(self, load, stop, reset=None, record_step=RECORD_STEP, start_units=0, start_vreg=None):
         """Integrate from t = 0 to stop, settled at load(0) with start_units on.
 
-        load(t) is in A; reset(k) gives rst_n during clock cycle k. start_vreg starts VREG there
-        instead, with the analog path at its static share. Returns the waveform (time, vreg,
-        iload, share, units) and one row a clock cycle.
+        load(t) is in A; reset(k) gives rst_n during clock cycle k. start_units counts in half
+        units (4.5 is four whole units and the half unit). start_vreg starts VREG there instead,
+        with the analog path at its static share. Returns the waveform (time, vreg, iload, share,
+        units, the half unit counted as half) and one row a clock cycle.
         """
         dt = self.time_step
-        controller = Controller(self.k, self.shed_edges, self.units)
-        controller.en = (1 << start_units) - 1
+        controller = Controller(self.k, self.shed_edges, self.whole_units)
+        controller.en, controller.half = self.register(start_units)
         if start_vreg is None:
             vreg, out, share = self.equilibrium(load(0.0), start_units)
         else:
@@ -242,19 +309,20 @@ class Loop:
             i, f = self.index(vreg)
             out = self.lookup(self.out_static, i, f)
             share = self.share_target(out) if self.analog else 0.0
-        units = [1.0] * start_units + [0.0] * (self.units - start_units)   # conduction, 0 to 1
-        conducting = float(start_units)
-        switches = []                        # (time of the 50% point, unit, turning on)
+        # Conduction, 0 to 1, of en[0] to en[N-1] and then the half unit
+        levels = [float(b) for b in controller.bits()]
+        conducting, half_conducting = sum(levels[:-1]), levels[-1]
+        switches = []                        # (time of the 50% point, bit, turning on)
         lo = mid = hi = 0
         sat = 0
         rst_n = 1 if reset is None else reset(0)
 
         def schedule(before, t):
             when = t + self.output_delay
-            for bit in range(self.units):
-                was, now = (before >> bit) & 1, (controller.en >> bit) & 1
+            for bit, (was, now) in enumerate(zip(before, controller.bits())):
                 if was != now:
-                    switches.append((when + (self.on_delay if now else self.off_delay), bit, now))
+                    cell = self.cells[bit]
+                    switches.append((when + (cell["on_delay"] if now else cell["off_delay"]), bit, now))
 
         steps_per_record = max(1, int(round(record_step / dt)))
         steps_per_period = int(round(self.period / dt))
@@ -270,6 +338,7 @@ class Loop:
         out_history = []
         outs = [out]
         unit_on, unit_off, capacitance, out_static = self.unit_on, self.unit_off, self.capacitance, self.out_static
+        half_on, half_off, whole_units = self.half_on, self.half_off, self.whole_units
 
         for step in range(total + 1):
             t = step * dt
@@ -280,12 +349,10 @@ class Loop:
                 sat = int(share >= self.sat_trip)
                 controller.rising(rst_n, sat)
                 rst_n = 1 if reset is None else reset(cycle)
-                if not rst_n and controller.en:
-                    before = controller.en
+                if not rst_n:
+                    before = controller.bits()
                     controller.clear()
                     schedule(before, t)
-                elif not rst_n:
-                    controller.clear()
                 sample_at, fall_at = step + sample_offset, step + fall_offset
                 next_rise += steps_per_period
 
@@ -299,26 +366,26 @@ class Loop:
 
             # FALLING EDGE
             if step == fall_at:
-                before = controller.en
+                before = controller.bits()
                 controller.falling(rst_n, lo, mid, hi)
-                if controller.en != before:
-                    schedule(before, t)
+                schedule(before, t)
                 rows.append({"cycle": cycle, "rst_n": rst_n, "lo": lo, "mid": mid, "hi": hi,
-                             "sat": sat, "en": controller.en, "gated": int(controller.gated),
-                             "vreg": vreg, "share": share})
+                             "sat": sat, "en": controller.en, "half": controller.half,
+                             "gated": int(controller.gated), "vreg": vreg, "share": share})
                 cycle += 1
 
             # UNIT CONDUCTION
             if switches:
                 kept = []
                 for middle, bit, on in switches:
-                    ramp = self.on_ramp if on else self.off_ramp
+                    cell = self.cells[bit]
+                    ramp = cell["on_ramp"] if on else cell["off_ramp"]
                     level = min(max((t - middle) / ramp + 0.5, 0.0), 1.0)
-                    units[bit] = level if on else 1.0 - level
+                    levels[bit] = level if on else 1.0 - level
                     if level < 1.0:
                         kept.append((middle, bit, on))
                 switches = kept
-                conducting = sum(units)
+                conducting, half_conducting = sum(levels[:-1]), levels[-1]
 
             # CURRENTS AT VREG
             position = (vreg - self.table_low) / TABLE_STEP
@@ -329,15 +396,18 @@ class Loop:
             f = position - i
             iu = unit_on[i] + f * (unit_on[i + 1] - unit_on[i])
             ioff = unit_off[i] + f * (unit_off[i + 1] - unit_off[i])
+            ih = half_on[i] + f * (half_on[i + 1] - half_on[i])
+            ihoff = half_off[i] + f * (half_off[i + 1] - half_off[i])
             iload = load(t)
-            current = conducting * iu + (self.units - conducting) * ioff + share - iload
+            current = (conducting * iu + (whole_units - conducting) * ioff
+                       + half_conducting * ih + (1.0 - half_conducting) * ihoff + share - iload)
 
             if step % steps_per_record == 0:
                 times.append(t)
                 vregs.append(vreg)
                 loads.append(iload)
                 shares.append(share)
-                counts.append(conducting)
+                counts.append(conducting + 0.5 * half_conducting)
 
             # INTEGRATION
             # Each analog block is a pole behind its excess delay: OUT follows VREG as it was one
@@ -358,18 +428,37 @@ class Loop:
 
 
 class Controller:
-    """rtl/kumrel_ctrl.sv, edge by edge."""
+    """rtl/kumrel_ctrl.sv, edge by edge: en, whole units in thermometer code, and the half unit.
+
+    The register counts half units, v = (en's ones) + half / 2, from 0 to N + 0.5. LO adds a
+    whole unit and keeps the half unit, and at N whole units sets the half unit; SAT with MID adds
+    a half unit after K cycles; HI sheds a half unit on one edge in shed_edges.
+    """
 
     def __init__(self, k, shed_edges, units):
-        self.k, self.shed_edges, self.mask = k, shed_edges, (1 << units) - 1
+        self.k, self.shed_edges, self.units = k, shed_edges, units
+        self.top = 1 << (units - 1)
         self.clear()
 
     def clear(self):
         self.en = 0
+        self.half = 0
         self.count = 0
         self.shed_wait = 0
         self.sync = [0, 0]
         self.gated = True
+
+    def value(self):
+        """The register's count in units."""
+        return bin(self.en).count("1") + 0.5 * self.half
+
+    def bits(self):
+        """en[0] to en[N-1], then the half unit."""
+        return [(self.en >> bit) & 1 for bit in range(self.units)] + [self.half]
+
+    def up(self):
+        """en with the next whole unit on."""
+        return ((self.en << 1) | 1) & ((self.top << 1) - 1)
 
     def rising(self, rst_n, sat):
         # Two flip-flops on the free clock; held clear while reset was low at this edge
@@ -385,16 +474,34 @@ class Controller:
         self.gated = not enable
         if not enable:
             return
+        full = bool(self.en & self.top) and self.half
+        empty = not (self.en & 1) and not self.half
         if lo:
-            self.en = ((self.en << 1) | 1) & self.mask
+            # A whole unit up, the half unit kept; at N whole units the half unit
+            if self.en & self.top:
+                self.half = 1
+            else:
+                self.en = self.up()
             self.count = self.shed_wait = 0
         elif hi:
-            if self.shed_wait == 0:
-                self.en >>= 1
+            # Half a unit down on the first edge of each shed_edges: the half unit off, or the
+            # last whole unit traded for it
+            if self.shed_wait == 0 and not empty:
+                if self.half:
+                    self.half = 0
+                else:
+                    self.en >>= 1
+                    self.half = 1
             self.count = 0
             self.shed_wait = 0 if self.shed_wait == self.shed_edges - 1 else self.shed_wait + 1
         elif sat_mid and self.count == self.k - 1:
-            self.en = ((self.en << 1) | 1) & self.mask
+            # Half a unit up: the half unit on, or traded for the next whole unit
+            if not full:
+                if self.half:
+                    self.en = self.up()
+                    self.half = 0
+                else:
+                    self.half = 1
             self.count = self.shed_wait = 0
         elif sat_mid:
             self.count += 1
@@ -484,17 +591,20 @@ SCENARIOS = {
     "droop": (ramp([(0, 0.2), (99.5, 0.2), (100.5, 5)]), 700e-9, ()),
     # Up to 5 mA, then back to 0.2 mA: HI holds and the units go one in three edges
     "shed": (ramp([(0, 0.2), (49.5, 0.2), (50.5, 5), (399.5, 5), (400.5, 0.2)]), 1000e-9, ()),
-    # A slow ramp takes the share through SAT's trip with MID high; before it, a 2 ns load pulse
-    # lifts the share over the trip for less than a cycle (4.5 ns at tt)
-    "sat_hold": (ramp([(0, 0.2), (50, 0.2), (300, 0.9), (399, 0.9), (400, 2.6), (401, 0.9),
-                       (600, 0.9), (2000, 2.5)]), 2200e-9, ()),
-    # Load moves inside the dead zone only: no shift, the register's clock stays gated
-    "zone": (ramp([(0, 0.2), (99.5, 0.2), (100.5, 0.8), (599.5, 0.8), (600.5, 0.3)]), 1000e-9, ()),
+    # A slow ramp takes the share through SAT's trip with MID high, so SAT adds half a unit at a
+    # time; before it, a 2 ns load pulse from below the trip lifts the share over it for less than
+    # a cycle (4.1 ns at tt)
+    "sat_hold": (ramp([(0, 0.2), (50, 0.2), (300, 0.45), (399, 0.45), (400, 2.2), (401, 0.45),
+                       (600, 0.45), (2000, 2.5)]), 2200e-9, ()),
+    # Load moves inside the dead zone only, below SAT's trip: no shift, the register's clock stays
+    # gated
+    "zone": (ramp([(0, 0.2), (99.5, 0.2), (100.5, 0.5), (599.5, 0.5), (600.5, 0.3)]), 1000e-9, ()),
     # Reset for 8 cycles in the middle of a run at 5 mA: every unit off while VREG falls, then back
     "reset": (ramp([(0, 0.2), (49.5, 0.2), (50.5, 5)]), 800e-9, range(80, 88)),
 }
 RESET_CYCLES = 4
-TRACE_HEADER = ["cycle", "rst_n", "lo", "mid", "hi", "sat", "en"]
+# One row a cycle: the inputs, then the register after the falling edge (en in hex, half 0 or 1)
+TRACE_HEADER = ["cycle", "rst_n", "lo", "mid", "hi", "sat", "en", "half"]
 
 
 def trace(parameters, scenario):
@@ -516,7 +626,7 @@ def write_trace(rows, path):
         writer.writerow(TRACE_HEADER)
         for row in rows:
             writer.writerow([row["cycle"], row["rst_n"], row["lo"], row["mid"], row["hi"], row["sat"],
-                             f"{row['en']:04x}"])
+                             f"{row['en']:04x}", row["half"]])
 
 
 def main():

@@ -75,7 +75,8 @@ def steady_shifts(loop, load_ma, stop=1.2e-6, watch=0.4e-6):
     waveform, rows = loop.run(lambda t: load_ma * 1e-3, stop, start_vreg=1.2)
     start = stop - watch
     cycles = [row for row in rows if row["cycle"] * loop.period >= start]
-    moves = sum(1 for before, after in zip(cycles, cycles[1:]) if before["en"] != after["en"])
+    moves = sum(1 for before, after in zip(cycles, cycles[1:])
+                if (before["en"], before["half"]) != (after["en"], after["half"]))
     window = waveform["time"] >= start
     ripple = float(np.ptp(waveform["vreg"][window]))
     return moves, ripple, waveform
@@ -251,9 +252,12 @@ def load_sweep(loop, low=0.1, high=10.0, step=0.05, hold=120e-9):
 
 
 def c3_dip(loop, parameters):
-    """Lowest VREG after one unit is shed at HI's trip with the analog path idle, over unit counts."""
+    """Lowest VREG after HI's first shed at its trip with the analog path idle, over unit counts.
+
+    From a whole number of units the shed trades the last whole unit for the half unit.
+    """
     dips = []
-    for units in range(1, loop.units + 1):
+    for units in range(1, loop.whole_units + 1):
         # Load that the units carry alone just above HI's trip, with the analog path at its minimum
         vreg = loop.hi_trip + 2e-3
         i, f = loop.index(vreg)
@@ -271,11 +275,12 @@ def static_study(folder):
              "parameterised by the `model` bench at each corner and VIN end; the static error is the",
              "largest |VREG - 1.2 V| at the end of a hold. C1 to C3 are the architecture's no-chattering",
              "conditions:", "",
-             "- C1: SAT's trip over 1.1 x (Iu + minimum share) and the full share over 1.1 x the trip",
-             "  (both at least 1; Iu at VREG 1.2 V), from the block benches' figures;",
+             "- C1: SAT's trip over 1.1 x (Ih + minimum share) and the full share over 1.1 x the trip",
+             "  (both at least 1; Ih, the half unit's current and so SAT's step, at VREG 1.2 V), from",
+             "  the block benches' figures;",
              "- C2: at most two zone exits after the specified step (phase 0), and no hold that ends",
              "  with the share within 1% of full and VREG in the zone;",
-             "- C3: after one unit is shed at HI's trip with the analog path at its minimum share,",
+             "- C3: after HI's first shed (half a unit) at its trip with the analog path at its minimum share,",
              "  VREG stays above 1.16 V (every unit count whose load is at most 10 mA).", "",
              f"Command: `make model-static` (parameters from `{os.path.relpath(folder, ROOT)}`, written by",
              "`signoff sim signoff/kumrel.toml model` at the five corners and both VIN ends).", "",
@@ -295,9 +300,11 @@ def static_study(folder):
                 loop = kumrel.Loop(parameters, time_step=SWEEP_STEP)
                 load, vreg, share, units, _ = load_sweep(loop)
                 error = float(np.max(np.abs(vreg - 1.2)))
-                iu = np.interp(1.2, parameters["unit"]["vreg_v"], parameters["unit"]["on_ma"])
+                # SAT's step is the half unit (a whole unit in a parameter set without one)
+                step = parameters["half_unit"] if loop.half_unit else parameters["unit"]
+                ih = np.interp(1.2, step["vreg_v"], step["on_ma"])
                 analog = parameters["analog"]
-                trip_margin = analog["sat_trip_ma"] / (1.1 * (iu + analog["min_share_ma"]))
+                trip_margin = analog["sat_trip_ma"] / (1.1 * (ih + analog["min_share_ma"]))
                 full_margin = analog["full_share_ma"] / (1.1 * analog["sat_trip_ma"])
                 exits = dict(kumrel.droop_figures(parameters, 0))["zone_exits"]
                 saturated = int(np.sum((share >= 0.99 * loop.full_share) & (vreg >= ZONE_LOW) & (vreg <= ZONE_HIGH)))

@@ -2,7 +2,7 @@
 
 module kumrel_ctrl_cosim (
   input  logic [5:0]  inputs,   // clk, rst_n, lo, mid, hi, sat from bit 5 down
-  output logic [15:0] outputs   // en[15:0]
+  output logic [16:0] outputs   // half, then en[15:0]
 );
 
   kumrel_ctrl controller (
@@ -12,7 +12,8 @@ module kumrel_ctrl_cosim (
     .mid   (inputs[2]),
     .hi    (inputs[1]),
     .sat   (inputs[0]),
-    .en    (outputs)
+    .en    (outputs[15:0]),
+    .half  (outputs[16])
   );
 
 endmodule

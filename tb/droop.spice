@@ -26,7 +26,7 @@ ILOAD vload 0 PWL(0 0.2m {tstep-0.5n} 0.2m {tstep+0.5n} 5m)
 tran 50p $&tstop 0 250p
 let vreg = v(vreg)
 let iload = i(vsense)
-let nunits = (v(xdut.en0) + v(xdut.en1) + v(xdut.en2) + v(xdut.en3) + v(xdut.en4) + v(xdut.en5) + v(xdut.en6) + v(xdut.en7) + v(xdut.en8) + v(xdut.en9) + v(xdut.en10) + v(xdut.en11) + v(xdut.en12) + v(xdut.en13) + v(xdut.en14) + v(xdut.en15)) / vlogic
+let nunits = (v(xdut.en0) + v(xdut.en1) + v(xdut.en2) + v(xdut.en3) + v(xdut.en4) + v(xdut.en5) + v(xdut.en6) + v(xdut.en7) + v(xdut.en8) + v(xdut.en9) + v(xdut.en10) + v(xdut.en11) + v(xdut.en12) + v(xdut.en13) + v(xdut.en14) + v(xdut.en15) + 0.5 * v(xdut.en_half)) / vlogic
 set wr_singlescale
 set wr_vecnames
 wrdata droop.txt vreg iload nunits

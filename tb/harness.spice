@@ -49,4 +49,4 @@ XDUT vin 0 vreg vref ibias clk rst_n kumrel_ldo
 * SAVE
 .save v(vreg) v(vin) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5)
 + v(xdut.en6) v(xdut.en7) v(xdut.en8) v(xdut.en9) v(xdut.en10) v(xdut.en11) v(xdut.en12)
-+ v(xdut.en13) v(xdut.en14) v(xdut.en15)
++ v(xdut.en13) v(xdut.en14) v(xdut.en15) v(xdut.en_half)

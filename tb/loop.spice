@@ -10,8 +10,12 @@
 * atfull = 1: ishare is ignored and the loop runs at 95% of the corner's full share
 .param atfull = 0
 .csparam atfull = {atfull}
-* full share: read with VREG held at 1.17 V, below the band
-.param vfull = 1.17
+* attrip = 1: ishare is ignored and the loop runs at the corner's own SAT trip, the most share
+* it carries in steady state before the half unit is added (U1, U3)
+.param attrip = 0
+.csparam attrip = {attrip}
+* full share: the share with VREG held at 1.14 V, LO's trip, the bottom of the band (U3)
+.param vfull = 1.14
 * VIN and VREF source resistance
 .param rsupply = 0.2
 .param rref = 100
@@ -45,7 +49,7 @@ XPASSA vin_passa vg vreg kumrel_passa
 XDECAP vreg 0 bench_decap
 * Wire loads of the top level on the analog nets and taps (no clock or flags here)
 XWIRES ota_out obal vg vbn t122 t120 t114 t120f 0 0 0 0 0 0 0 kumrel_wires
-* 16 power units, off while the controller is in reset
+* 16 power units and the half unit, off while the controller is in reset
 XUNIT1 vin 0 0 vreg_units kumrel_unit
 XUNIT2 vin 0 0 vreg_units kumrel_unit
 XUNIT3 vin 0 0 vreg_units kumrel_unit
@@ -62,26 +66,37 @@ XUNIT13 vin 0 0 vreg_units kumrel_unit
 XUNIT14 vin 0 0 vreg_units kumrel_unit
 XUNIT15 vin 0 0 vreg_units kumrel_unit
 XUNIT16 vin 0 0 vreg_units kumrel_unit
+XUHALF vin 0 0 vreg_units kumrel_unit_half
 .nodeset v(vreg)=1.2 v(inp)=1.2
 
 * SAVE
-.save i(VUNITS) i(VPASSA) i(VHOLD) v(vreg) v(inp) v(vin) v(ota_out) i(VPROBE) v(xbuffer.tail) v(xbuffer.source_in) v(xbuffer.source_bal)
+.save i(VUNITS) i(VPASSA) i(VHOLD) v(vreg) v(inp) v(vin) v(ota_out) v(sat) i(VPROBE) v(xbuffer.tail) v(xbuffer.source_in) v(xbuffer.source_bal)
 
 .control
 * OPERATING POINT
 * VREG swept under the hold; the point is where the hold carries no current. The off units
 * leak up to 0.15 mA at ff_hot, so the load is the share plus their leakage there.
 set found_flag = 1
+let share = @ILOAD[dc]
+set share_value = "$&share"
 if atfull gt 0
   op
   let full_share = i(VPASSA)
   let full_ua = full_share * 1e6
   echo full_share_ua = $&full_ua
   let share = 0.95 * full_share
-else
-  let share = @ILOAD[dc]
+  set share_value = "$&share"
 end
-set share_value = "$&share"
+* SAT's trip: VREG lowered under the hold from 1.25 to 1.14 V raises the share through the trip;
+* the last rise is taken, as in the buffer bench (the replica's start can pulse SAT)
+if attrip gt 0
+  dc VHOLD 1.25 1.14 -1m
+  let sat_rel = v(sat) - v(vin) / 2
+  meas dc share_trip find i(VPASSA) when sat_rel=0 rise=last
+  let trip_ua = share_trip * 1e6
+  echo trip_share_ua = $&trip_ua
+  set share_value = "$&share_trip"
+end
 alter ILOAD dc = $share_value
 * The off units' leakage with VREG held at 1.2 V
 alter VHOLD dc = 1.2

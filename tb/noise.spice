@@ -12,6 +12,8 @@
 .param iload = 5m
 * Units on: the controller leaves three on at 5 mA at tt (psr bench)
 .param units = 3
+* and the half unit off (half = 1 sets it on)
+.param half = 0
 .param rsupply = 0.05
 .param rref = 10
 
@@ -43,6 +45,7 @@ VEN13 en13 0 {units >= 13 ? vdd : 0}
 VEN14 en14 0 {units >= 14 ? vdd : 0}
 VEN15 en15 0 {units >= 15 ? vdd : 0}
 VEN16 en16 0 {units >= 16 ? vdd : 0}
+VENH en_half 0 {half >= 1 ? vdd : 0}
 
 * DUT
 XLADDER vref 0 t122 t120 t114 t120f kumrel_ladder
@@ -68,6 +71,7 @@ XUNIT13 vin 0 en13 vreg kumrel_unit
 XUNIT14 vin 0 en14 vreg kumrel_unit
 XUNIT15 vin 0 en15 vreg kumrel_unit
 XUNIT16 vin 0 en16 vreg kumrel_unit
+XUHALF vin 0 en_half vreg kumrel_unit_half
 .nodeset v(vreg)=1.2
 
 * RESISTOR CHECK

@@ -27,7 +27,7 @@ ILOAD vload 0 PWL(0 0.1m {tstart} 0.1m {tstart + tramp} 10m)
 
 .control
 tran 50p $&tstop 0 250p
-let nunits = (v(xdut.en0) + v(xdut.en1) + v(xdut.en2) + v(xdut.en3) + v(xdut.en4) + v(xdut.en5) + v(xdut.en6) + v(xdut.en7) + v(xdut.en8) + v(xdut.en9) + v(xdut.en10) + v(xdut.en11) + v(xdut.en12) + v(xdut.en13) + v(xdut.en14) + v(xdut.en15)) / vlogic
+let nunits = (v(xdut.en0) + v(xdut.en1) + v(xdut.en2) + v(xdut.en3) + v(xdut.en4) + v(xdut.en5) + v(xdut.en6) + v(xdut.en7) + v(xdut.en8) + v(xdut.en9) + v(xdut.en10) + v(xdut.en11) + v(xdut.en12) + v(xdut.en13) + v(xdut.en14) + v(xdut.en15) + 0.5 * v(xdut.en_half)) / vlogic
 * Whole ramp and hold: the worst distance from 1.2 V while the load rises slowly
 meas tran vhigh max v(vreg) from=$&tstart to=$&tstop
 meas tran vlow min v(vreg) from=$&tstart to=$&tstop

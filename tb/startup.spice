@@ -37,7 +37,7 @@ XPASSA vin_passa vg vreg kumrel_passa
 XDECAP vreg 0 bench_decap
 * Wire loads of the top level on the analog nets and taps (no clock or flags here)
 XWIRES ota_out obal vg vbn t122 t120 t114 t120f 0 0 0 0 0 0 0 kumrel_wires
-* 16 power units, off while the controller is in reset
+* 16 power units and the half unit, off while the controller is in reset
 XUNIT1 vin 0 0 vreg kumrel_unit
 XUNIT2 vin 0 0 vreg kumrel_unit
 XUNIT3 vin 0 0 vreg kumrel_unit
@@ -54,6 +54,7 @@ XUNIT13 vin 0 0 vreg kumrel_unit
 XUNIT14 vin 0 0 vreg kumrel_unit
 XUNIT15 vin 0 0 vreg kumrel_unit
 XUNIT16 vin 0 0 vreg kumrel_unit
+XUHALF vin 0 0 vreg kumrel_unit_half
 
 * SAVE
 .save v(vin) v(vreg) i(VPASSA)

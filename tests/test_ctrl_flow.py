@@ -58,3 +58,25 @@ def test_refuses_missing_drc_report():
 def test_refuses_route_log_without_antenna_check():
     refused(run("ctrl_flow_timing.rpt", route="ctrl_flow_route_no_antenna.log"),
             "no antenna check after detailed routing")
+
+
+# UNREADABLE DRC REPORTS
+# ctrl_flow_drc_garbled.rpt: the second record's bbox has a letter O for a zero;
+# ctrl_flow_drc_cut.rpt: the report ends inside the second record, before its bbox line
+
+def test_refuses_garbled_drc_report():
+    refused(run("ctrl_flow_timing.rpt", "ctrl_flow_drc_garbled.rpt"),
+            "ctrl_flow_drc_garbled.rpt:6: unexpected line: bbox = ( 40.1, 12.O )")
+
+
+def test_refuses_drc_report_cut_short():
+    refused(run("ctrl_flow_timing.rpt", "ctrl_flow_drc_cut.rpt"),
+            "ctrl_flow_drc_cut.rpt:4: violation with no bbox line")
+
+
+def test_refuses_drc_report_in_another_form(tmp_path):
+    other = tmp_path / "drc.json"
+    other.write_text('{"violations": [{"type": "Short"}]}\n')
+    result = run_tool("ctrl_flow.py", os.path.join(CASES, "ctrl_flow_timing.rpt"), str(other),
+                      os.path.join(CASES, "ctrl_flow_route.log"))
+    refused(result, "drc.json:1: unexpected line")

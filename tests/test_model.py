@@ -104,6 +104,7 @@ def test_word_for_a_number_fails(tmp_path):
 
 
 # CONTROLLER RULES
+# The register counts half units: en's ones plus half / 2, from 0 to 16.5
 
 def edges(controller, sequence, sat=0):
     for lo, mid, hi in sequence:
@@ -112,23 +113,61 @@ def edges(controller, sequence, sat=0):
     return controller
 
 
-def test_hi_sheds_one_in_three_edges():
-    controller = kumrel.Controller(8, 3, 16)
-    controller.en = 0x00ff
+def at(controller, value):
+    whole = int(value)
+    controller.en, controller.half = (1 << whole) - 1, int(value != whole)
+    return controller
+
+
+def test_hi_sheds_half_a_unit_one_in_three_edges():
+    controller = at(kumrel.Controller(8, 3, 16), 8)
     edges(controller, [(0, 0, 1)] * 7)
-    # Sheds at edges 1, 4 and 7
-    assert controller.en == 0x001f
+    # Sheds at edges 1, 4 and 7: 8 to 7.5 (en[7] traded for the half unit), 7, 6.5
+    assert (controller.en, controller.half) == (0x003f, 1)
 
 
-def test_sat_adds_after_k_edges_through_two_flops():
+def test_hi_with_the_half_unit_on_clears_it():
+    controller = edges(at(kumrel.Controller(8, 3, 16), 4.5), [(0, 0, 1)])
+    assert (controller.en, controller.half) == (0x000f, 0)
+
+
+def test_hi_at_zero_holds():
+    controller = edges(kumrel.Controller(8, 3, 16), [(0, 0, 1)] * 4)
+    assert (controller.en, controller.half) == (0, 0)
+    # The last half unit goes, then nothing
+    controller = edges(at(kumrel.Controller(8, 3, 16), 0.5), [(0, 0, 1)] * 4)
+    assert (controller.en, controller.half) == (0, 0)
+
+
+def test_lo_adds_a_whole_unit_and_keeps_the_half_unit():
+    controller = edges(at(kumrel.Controller(8, 3, 16), 3.5), [(1, 1, 0)] * 2)
+    assert (controller.en, controller.half) == (0x001f, 1)
+
+
+def test_lo_at_sixteen_sets_the_half_unit():
+    controller = edges(at(kumrel.Controller(8, 3, 16), 15), [(1, 1, 0)] * 3)
+    assert (controller.en, controller.half) == (0xffff, 1)
+    assert controller.value() == 16.5
+
+
+def test_sat_adds_half_a_unit_after_k_edges_through_two_flops():
     controller = kumrel.Controller(8, 3, 16)
     history = []
-    for _ in range(12):
+    for _ in range(18):
         controller.rising(1, 1)
         controller.falling(1, 0, 1, 0)
-        history.append(controller.en)
-    # SAT sampled at edge 0 reaches sat & mid at falling edge 1; the eighth such edge (8) adds
-    assert history[:8] == [0] * 8 and history[8] == 1
+        history.append((controller.en, controller.half))
+    # SAT sampled at edge 0 reaches sat & mid at falling edge 1; the eighth such edge (8) sets the
+    # half unit, the sixteenth (16) trades it for en[0]
+    assert history[:8] == [(0, 0)] * 8 and history[8:16] == [(0, 1)] * 8 and history[16] == (1, 0)
+
+
+def test_sat_at_sixteen_and_a_half_holds():
+    controller = at(kumrel.Controller(8, 3, 16), 16)
+    for _ in range(18):
+        controller.rising(1, 1)
+        controller.falling(1, 0, 1, 0)
+    assert (controller.en, controller.half) == (0xffff, 1)
 
 
 def test_step_restarts_sat_count():
@@ -136,8 +175,91 @@ def test_step_restarts_sat_count():
     for cycle in range(20):
         controller.rising(1, 1)
         controller.falling(1, int(cycle == 5), 1, 0)
-    # lo at edge 5 adds and restarts the count, so SAT adds eight edges later, at 13
-    assert controller.en == 0b11
+    # lo at edge 5 adds en[0] and restarts the count, so SAT sets the half unit eight edges later, at 13
+    assert (controller.en, controller.half) == (1, 1)
+
+
+def replay(path):
+    """Runs a controller bench trace through the model's controller; the cycles that differ."""
+    with open(path) as handle:
+        rows = list(csv.reader(line for line in handle if not line.startswith("#")))
+    assert rows[0] == kumrel.TRACE_HEADER
+    controller = kumrel.Controller(8, 3, 16)
+    rst_n, wrong = 0, []
+    for row in rows[1:]:
+        cycle, now, lo, mid, hi, sat = (int(x) for x in row[:6])
+        controller.rising(rst_n, sat)
+        rst_n = now
+        controller.falling(rst_n, lo, mid, hi)
+        if (controller.en, controller.half) != (int(row[6], 16), int(row[7])):
+            wrong.append(cycle)
+    return wrong
+
+
+def test_model_controller_follows_the_rules_trace():
+    # tests/cases/ctrl_trace_rules.csv is written from the RTL's stepping rules, not by the model
+    assert replay(os.path.join(CASES, "ctrl_trace_rules.csv")) == []
+
+
+def test_model_controller_misses_the_planted_mismatch():
+    assert replay(os.path.join(CASES, "ctrl_trace_mismatch.csv")) != []
+
+
+# THE HALF UNIT IN THE LOOP
+
+def test_typical_file_has_sixteen_and_a_half_units():
+    parameters = kumrel.load_parameters(TYPICAL)
+    assert parameters["controller"]["units"] == 16.5
+    loop = kumrel.Loop(parameters)
+    assert (loop.whole_units, loop.half_unit) == (16, True)
+    assert loop.register(4.5) == (0x000f, 1)
+    # Half the fingers of the whole unit at the same gate drive: half its current at 1.2 V
+    i, f = loop.index(1.2)
+    ratio = loop.lookup(loop.half_on, i, f) / loop.lookup(loop.unit_on, i, f)
+    assert 0.45 < ratio < 0.55
+
+
+def test_half_unit_group_required(tmp_path):
+    with open(TYPICAL) as handle:
+        parameters = json.load(handle)
+    del parameters["half_unit"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(parameters))
+    result = run_model("droop", "--params", str(path))
+    assert result.returncode != 0 and "half_unit" in result.stderr
+
+
+def test_odd_unit_count_refused(tmp_path):
+    with open(LINEAR) as handle:
+        parameters = json.load(handle)
+    parameters["controller"]["units"] = 1.25
+    with pytest.raises(kumrel.ModelError, match="controller.units"):
+        kumrel.check_parameters(parameters)
+
+
+def test_settled_with_the_half_unit_on():
+    loop = kumrel.Loop(kumrel.load_parameters(TYPICAL))
+    waveform, rows = loop.run(lambda t: 4e-3, 50e-9, start_units=4.5)
+    assert waveform["units"][0] == 4.5
+    assert (rows[0]["en"], rows[0]["half"]) == (0x000f, 1)
+
+
+# THE MODEL BENCH
+
+def test_fit_refuses_a_missing_phase(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="header.spice",
+                       SIGNOFF_NETLIST="cells.spice", SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.62")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "fit.py")], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "SIGNOFF_PHASE is not set" in result.stderr
+    assert not (tmp_path / "model_params.json").exists()
+
+
+def test_fit_counts_the_half_unit_as_half():
+    import fit
+    assert fit.deck_timing(1.62, 0)["units"] == 16.5
 
 
 # TRACES
@@ -149,13 +271,13 @@ def test_trace_rows(tmp_path, scenario):
     assert result.returncode == 0, result.stderr
     with open(path) as handle:
         rows = list(csv.reader(handle))
-    assert rows[0] == ["cycle", "rst_n", "lo", "mid", "hi", "sat", "en"]
+    assert rows[0] == ["cycle", "rst_n", "lo", "mid", "hi", "sat", "en", "half"]
     body = rows[1:]
     assert [int(row[0]) for row in body] == list(range(len(body)))
-    assert all(len(row[6]) == 4 for row in body)
-    assert all(row[6] == "0000" for row in body if row[1] == "0")
+    assert all(len(row[6]) == 4 and row[7] in ("0", "1") for row in body)
+    assert all(row[6] == "0000" and row[7] == "0" for row in body if row[1] == "0")
     if scenario == "zone":
-        assert {row[6] for row in body} == {"0000"}
+        assert {(row[6], row[7]) for row in body} == {("0000", "0")}
         assert not any(row[2] == "1" or row[4] == "1" for row in body)
     else:
         assert any(row[1] == "0" and int(row[0]) > 50 for row in body)

@@ -42,9 +42,36 @@ def read_timing(path):
     return values
 
 
+# The detailed router's DRC report: a record a violation, "violation type: NAME", then its srcs
+# (and comment or congestion) lines, then "bbox = ( X, Y ) - ( X, Y ) on Layer NAME", which ends it.
+# A clean route leaves the file empty. Any other line, or a record cut short, is refused.
+NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+VIOLATION = re.compile(r"violation type: \S.*")
+DETAIL = re.compile(r"(srcs|comment|congestion information):.*")
+BBOX = re.compile(rf"bbox = \( ?{NUMBER}, {NUMBER} ?\) - \( ?{NUMBER}, {NUMBER} ?\) on Layer \S+")
+
+
 def count_drc(path):
+    count, open_record = 0, None
     with open(path) as handle:
-        return sum(1 for line in handle if line.startswith("violation type:"))
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text:
+                continue
+            if VIOLATION.fullmatch(text):
+                if open_record:
+                    raise ReportError(f"{path}:{open_record}: violation with no bbox line")
+                open_record = number
+            elif open_record and DETAIL.fullmatch(text):
+                continue
+            elif open_record and BBOX.fullmatch(text):
+                count += 1
+                open_record = None
+            else:
+                raise ReportError(f"{path}:{number}: unexpected line: {text}")
+    if open_record:
+        raise ReportError(f"{path}:{open_record}: violation with no bbox line")
+    return count
 
 
 def count_antenna(path):

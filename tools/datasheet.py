@@ -1,6 +1,14 @@
+"""The datasheet, doc/datasheet.md, from one sign-off run of the whole circuit.
+
+Each row's state (met, missed, pending, stretch, goal) and its worst point are taken from
+signoff's report.json of the run; the points at tt from the same run's spec/values.csv. The tool
+judges nothing itself: it refuses a report or values file that is missing, unreadable, lacks a
+check, an item or a note of a row, or disagrees with the other file.
+"""
+
 import argparse
 import csv
-import fnmatch
+import json
 import math
 import os
 import re
@@ -101,29 +109,6 @@ def read_values(path, known_rows):
     return points
 
 
-def read_pending(path):
-    lines = read_text(path).splitlines()
-    pending = []
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        key, _, reason = line.strip().partition(" ")
-        if not reason.strip():
-            raise DatasheetError(f"{path}: line {number} has a key and no reason")
-        pending.append((key, reason.strip()))
-    return pending
-
-
-def pending_reason(pending, name, check, item):
-    for key, reason in pending:
-        parts = key.split(":")
-        if len(parts) < 3 or parts[1] != check:
-            continue
-        if fnmatch.fnmatchcase(name, parts[0]) and fnmatch.fnmatchcase(item, parts[2]):
-            return reason
-    return None
-
-
 def read_plots(path):
     """Figures that `make datasheet-plots` wrote; names may repeat (one line a curve)."""
     lines = read_text(path).splitlines()
@@ -213,6 +198,190 @@ def bench_sources(config, config_path):
 
 
 # ROWS
+# Every verdict is signoff's: the state of a row is the status of its item in the spec check
+# (its note for a stretch row, its items in the goals check for a goal), and the worst point and
+# its place are what the item says. Nothing here compares a figure with a limit.
+CHECK_STATES = {"pass", "fail", "error", "open", "n/a"}
+ITEM_STATES = {"pass", "fail", "error"}
+VERDICTS = {"PASS", "OPEN", "FAIL", "PARTIAL"}
+RESULT_WORDS = {word + place for word in ("met", "missed", "measured", "not measured")
+                for place in ("", " on the schematic")}
+# signoff's text of a measured row: "VALUE [UNIT] (LIMITS) at WHERE[; N values from A to B[, K outside]]"
+ROW_TEXT = re.compile(r"(?P<value>\S+)(?: (?P<unit>\S+))? \((?P<limits>[^()]*)\) at (?P<where>.+?)"
+                      r"(?:; \d+ values from \S+ to \S+(?:, \d+ outside)?)?")
+# and of a bound of a goal: "VALUE [UNIT] (at least|at most BAR)"
+GOAL_TEXT = re.compile(r"(?P<value>\S+)(?: \S+)? \((?:at least|at most) [^()]+\)")
+NO_LAYOUT = re.compile(r".+ has no layout yet; (?P<result>.+)")
+
+
+def read_report(path, name):
+    """signoff's report.json of the run of configuration name, with the parts read here checked."""
+    text = read_text(path)
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: not JSON ({error})")
+    if not isinstance(report, dict):
+        raise DatasheetError(f"{path}: not a signoff report (no object at the top)")
+    for key, kind in (("version", str), ("name", str), ("verdict", str), ("checks", dict),
+                      ("figures", dict), ("not_run", list)):
+        if not isinstance(report.get(key), kind):
+            raise DatasheetError(f"{path}: no {key} (or not a {kind.__name__})")
+    if report["name"] != name:
+        raise DatasheetError(f"{path} is the report of {report['name']!r}, not of {name!r}")
+    if report["verdict"] not in VERDICTS:
+        raise DatasheetError(f"{path}: verdict {report['verdict']!r} is none of {', '.join(sorted(VERDICTS))}")
+    for figure, value in report["figures"].items():
+        if not is_number(value):
+            raise DatasheetError(f"{path}: figure {figure} is {value!r}, not a number")
+    return report
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_check(report, path, check):
+    """One check's section of the report; it must have run, and each of its items must be readable."""
+    if check in report["not_run"]:
+        raise DatasheetError(f"{path}: the {check} check was not run (--only)")
+    section = report["checks"].get(check)
+    if not isinstance(section, dict):
+        raise DatasheetError(f"{path}: no {check} check")
+    if section.get("status") not in CHECK_STATES:
+        raise DatasheetError(f"{path}: the {check} check has status {section.get('status')!r}")
+    for key in ("items", "notes"):
+        if not isinstance(section.get(key), list):
+            raise DatasheetError(f"{path}: the {check} check has no {key} list")
+    if not isinstance(section.get("figures"), dict):
+        raise DatasheetError(f"{path}: the {check} check has no figures")
+    for number, item in enumerate(section["items"], start=1):
+        if not (isinstance(item, dict) and isinstance(item.get("name"), str) and isinstance(item.get("text"), str)):
+            raise DatasheetError(f"{path}: item {number} of the {check} check has no name or text")
+        if item.get("status") not in ITEM_STATES:
+            raise DatasheetError(f"{path}: item {item['name']} of the {check} check has status "
+                                 f"{item.get('status')!r}")
+        if not isinstance(item.get("pending", ""), str):
+            raise DatasheetError(f"{path}: item {item['name']} of the {check} check has a pending reason "
+                                 f"that is not text")
+        if item["name"] == "run" and item["status"] == "error":
+            raise DatasheetError(f"{path}: the {check} check could not run: {item['text']}")
+    for number, note in enumerate(section["notes"], start=1):
+        if not isinstance(note, str):
+            raise DatasheetError(f"{path}: note {number} of the {check} check is not text")
+    for figure, entry in section["figures"].items():
+        if not (isinstance(entry, dict) and is_number(entry.get("value"))):
+            raise DatasheetError(f"{path}: figure {figure} of the {check} check has no number")
+    return section
+
+
+def one_item(section, path, check, name):
+    found = [item for item in section["items"] if item["name"] == name]
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: the {check} check has {len(found) or 'no'} items {name}, not one")
+    return found[0]
+
+
+def row_figure(section, path, name, text, unit):
+    """The worst value and its place from the item's text, which must agree with the row's figure."""
+    match = ROW_TEXT.fullmatch(text)
+    if not match:
+        return None
+    try:
+        value = float(match["value"])
+    except ValueError:
+        raise DatasheetError(f"{path}: row {name}: cannot read the value {match['value']!r} in {text!r}")
+    if (match["unit"] or "") != unit:
+        raise DatasheetError(f"{path}: row {name} is given in {match['unit'] or 'no unit'!r}, "
+                             f"its limit in {unit!r}")
+    figures = [section["figures"][key]["value"] for key in (f"spec.{name}", f"spec.{name}.schematic")
+               if key in section["figures"]]
+    if len(figures) != 1:
+        raise DatasheetError(f"{path}: row {name} has a worst point and {len(figures) or 'no'} figures spec.{name}")
+    if not math.isclose(figures[0], value, rel_tol=1e-6, abs_tol=1e-12):
+        raise DatasheetError(f"{path}: row {name}: the text gives {value:g}, the figure {figures[0]:g}")
+    return figures[0], match["where"]
+
+
+def with_verdict(entry, figure, state, pending=None, said=None):
+    """entry with signoff's worst point (or none), its state and the reasons for a row not met."""
+    if figure:
+        entry["worst"], entry["where"] = with_unit(figure[0], entry["unit"]), figure[1]
+        entry["point"] = figure
+    else:
+        entry["worst"], entry["where"], entry["point"] = "not measured", "", None
+    entry["state"] = state + (", pending" if pending else "")
+    reasons = [text for text in (said, pending) if text]
+    entry["reason"] = "; ".join(reasons) if reasons else None
+    return entry
+
+
+def row_verdict(spec, section, path, entry):
+    """The row's state, worst point and reasons, as the spec check of the report gives them."""
+    name, unit = spec["name"], spec.get("unit", "")
+    if spec.get("stretch", False):
+        prefix = f"stretch row {name}, "
+        notes = [note for note in section["notes"] if note.startswith(prefix)]
+        if len(notes) != 1:
+            raise DatasheetError(f"{path}: the spec check has {len(notes) or 'no'} notes of stretch row {name}, not one")
+        result, colon, text = notes[0][len(prefix):].partition(": ")
+        if not colon or result not in RESULT_WORDS:
+            raise DatasheetError(f"{path}: cannot read the note of stretch row {name}: {notes[0]!r}")
+        if result.startswith("not measured"):
+            return with_verdict(entry, None, "not measured, stretch (gates nothing)", said=text)
+        figure = row_figure(section, path, name, text, unit)
+        if figure is None:
+            raise DatasheetError(f"{path}: cannot read the worst point of stretch row {name}: {text!r}")
+        return with_verdict(entry, figure, f"{result}, stretch (gates nothing)")
+    item = one_item(section, path, "spec", name)
+    pending = item.get("pending")
+    measured = f"spec.{name}" in section["figures"] or f"spec.{name}.schematic" in section["figures"]
+    figure = row_figure(section, path, name, item["text"], unit)
+    if item["status"] == "pass":
+        if figure is None:
+            raise DatasheetError(f"{path}: row {name} passed, but its text gives no worst point: {item['text']!r}")
+        return with_verdict(entry, figure, "met")
+    out_of_reach = ", out of reach" if item.get("may_stand") else ""
+    if figure is not None:
+        return with_verdict(entry, figure, "missed" + out_of_reach, pending)
+    no_layout = NO_LAYOUT.fullmatch(item["text"])
+    if no_layout and measured:
+        schematic = one_item(section, path, "spec", f"{name}/schematic")
+        figure = row_figure(section, path, name, schematic["text"], unit)
+        if figure is None:
+            raise DatasheetError(f"{path}: cannot read the worst point of {name}/schematic: {schematic['text']!r}")
+        return with_verdict(entry, figure, f"missed: {no_layout['result']}, with no layout", pending)
+    if measured and not item["text"].startswith("measured only at "):
+        raise DatasheetError(f"{path}: row {name} has a figure, but its text gives no worst point: {item['text']!r}")
+    return with_verdict(entry, None, "missed" if measured else "not measured", pending, item["text"])
+
+
+def goal_verdict(goal, section, report, path, entry):
+    """A goal's state from its items in the goals check: one item a bound, NAME/min and NAME/max for two."""
+    name = goal["figure"]
+    bounds = [bound for bound in ("min", "max") if bound in goal]
+    items = [one_item(section, path, "goals", name if len(bounds) == 1 else f"{name}/{bound}") for bound in bounds]
+    pending = "; ".join(dict.fromkeys(item["pending"] for item in items if item.get("pending"))) or None
+    broken = [item for item in items if item["status"] == "error"]
+    if broken:
+        return with_verdict(entry, None, "not measured", pending, "; ".join(item["text"] for item in broken))
+    if name not in report["figures"]:
+        raise DatasheetError(f"{path}: goal {name} was judged, but the report has no figure {name}")
+    value = report["figures"][name]
+    for item in items:
+        match = GOAL_TEXT.fullmatch(item["text"])
+        if not match:
+            raise DatasheetError(f"{path}: cannot read goal item {item['name']}: {item['text']!r}")
+        try:
+            given = float(match["value"])
+        except ValueError:
+            raise DatasheetError(f"{path}: goal item {item['name']}: cannot read the value {match['value']!r}")
+        if not math.isclose(given, value, rel_tol=1e-4, abs_tol=1e-12):
+            raise DatasheetError(f"{path}: goal item {item['name']} gives {given:g}, the figure {name} {value:g}")
+    state = "met" if all(item["status"] == "pass" for item in items) else "missed"
+    return with_verdict(entry, (value, "worst figures"), state, pending)
+
+
 def limit_text(spec):
     parts = []
     if "min" in spec:
@@ -222,25 +391,6 @@ def limit_text(spec):
     if not parts:
         raise DatasheetError(f"row {spec['name']} has neither min nor max")
     return " and ".join(parts)
-
-
-def margin(spec, value):
-    """Distance inside the limit; negative when missed."""
-    margins = []
-    if "min" in spec:
-        margins.append(value - spec["min"])
-    if "max" in spec:
-        margins.append(spec["max"] - value)
-    return min(margins)
-
-
-def worst(spec, points):
-    """The point with the least margin; the first of equals."""
-    best = None
-    for where, value in points:
-        if best is None or margin(spec, value) < margin(spec, best[1]):
-            best = (where, value)
-    return best
 
 
 def format_number(value):
@@ -253,79 +403,74 @@ def with_unit(value, unit):
     return f"{format_number(value)} {unit}".strip()
 
 
-def describe_row(spec, points, pending, name, bench_source):
+def typical_text(points, unit):
+    """The least and greatest of a row's points at tt, as values.csv gives them."""
+    typical = sorted(value for where, value in points if where.split()[0] == TYPICAL)
+    if not typical:
+        return "not run at tt"
+    if typical[0] == typical[-1]:
+        return with_unit(typical[0], unit)
+    return f"{format_number(typical[0])} to {with_unit(typical[-1], unit)}"
+
+
+def same_run(entry, points, name, values_path, report_path):
+    """The report's worst point must be one of the row's points in values.csv, and a row that the
+    report did not measure has none there."""
+    if entry["point"] is None:
+        if points and entry["state"].startswith("not measured"):
+            raise DatasheetError(f"{values_path} has points of row {name}, which {report_path} did not "
+                                 f"measure: the two are not of one run")
+        return
+    value, where = entry["point"]
+    if not any(place == where and math.isclose(number, value, rel_tol=1e-6, abs_tol=1e-12)
+               for place, number in points):
+        raise DatasheetError(f"{values_path} has no point {value:g} at {where} of row {name}, which "
+                             f"{report_path} gives as its worst: the two are not of one run")
+
+
+def describe_row(spec, points, section, path, values_path, bench_source):
     bench = spec["figure"].split(".")[0]
     source = bench_source.get(bench, (COMMAND_SOURCES.get(bench, "not built"), [], []))[0]
     unit = spec.get("unit", "")
     entry = {"about": spec.get("about", spec["name"]), "limit": limit_text(spec), "unit": unit,
-             "source": source, "stretch": spec.get("stretch", False)}
-    reason = pending_reason(pending, name, "spec", spec["name"])
-    if not points:
-        if reason is None:
-            raise DatasheetError(f"row {spec['name']} has no line in values.csv and is not pending")
-        entry.update(typical="not measured", worst="not measured", where="", state="not measured",
-                     reason=reason)
-        return entry
-    where, value = worst(spec, points)
-    typical = [point for point in points if point[0].split()[0] == TYPICAL]
-    entry["typical"] = with_unit(worst(spec, typical)[1], unit) if typical else "not run at tt"
-    entry["worst"] = with_unit(value, unit)
-    entry["where"] = where
-    met = margin(spec, value) >= 0
-    if met:
-        entry["state"] = "met, stretch" if entry["stretch"] else "met"
-    elif entry["stretch"]:
-        entry["state"] = "missed, stretch (gates nothing)"
-    else:
-        entry["state"] = "missed, pending" if reason else "missed"
-    entry["reason"] = reason if not met else None
+             "source": source, "typical": typical_text(points, unit) if points else "not measured"}
+    row_verdict(spec, section, path, entry)
+    same_run(entry, points, spec["name"], values_path, path)
     return entry
 
 
-def goal_entry(goal, figures, pending, name):
-    reason = pending_reason(pending, name, "goals", goal["figure"])
-    entry = {"about": f"Goal `{goal['figure']}`: `{goal['value']}`", "limit": limit_text(dict(goal, name=goal["figure"])),
-             "unit": goal.get("unit", ""), "source": "model and transistors", "stretch": False}
-    names = re.findall(r"spec\.(\w+)", goal["value"])
-    if any(name_ not in figures for name_ in names):
-        if reason is None:
-            raise DatasheetError(f"goal {goal['figure']} lacks a figure and is not pending")
-        entry.update(typical="not measured", worst="not measured", where="", state="not measured",
-                     reason=reason)
-        return entry
-    expression = re.sub(r"spec\.(\w+)", lambda match: repr(figures[match.group(1)]), goal["value"])
-    if not re.fullmatch(r"[\d\s.eE+\-*/()a-z,]*", expression):
-        raise DatasheetError(f"goal {goal['figure']}: cannot read {goal['value']!r}")
-    value = eval(expression, {"__builtins__": {}}, {"abs": abs, "min": min, "max": max})
-    entry.update(typical="", worst=with_unit(value, entry["unit"]), where="worst figures",
-                 reason=reason)
-    met = margin(dict(goal, name=goal["figure"]), value) >= 0
-    entry["state"] = "met" if met else ("missed, pending" if reason else "missed")
-    return entry
+def goal_entry(goal, section, report, path):
+    entry = {"about": f"Goal `{goal['figure']}`: `{goal.get('value', goal['figure'])}`",
+             "limit": limit_text(dict(goal, name=goal["figure"])), "unit": goal.get("unit", ""),
+             "source": "model and transistors", "typical": ""}
+    return goal_verdict(goal, section, report, path, entry)
 
 
 def cell_tables(cell_configs, cells_folder):
+    """Each drawn cell's rows from its own configuration's run in cells_folder/NAME/."""
     rows = []
-    for path in cell_configs:
-        config = read_toml(path)
-        name = os.path.splitext(os.path.basename(path))[0]
+    for config_path in cell_configs:
+        config = read_toml(config_path)
+        name = config.get("name", os.path.splitext(os.path.basename(config_path))[0])
+        report_path = os.path.join(cells_folder, name, "report.json")
         values_path = os.path.join(cells_folder, name, "spec", "values.csv")
+        report = read_report(report_path, name)
+        section = read_check(report, report_path, "spec")
         specs = {spec["name"]: spec for spec in config.get("spec", [])}
+        if not specs:
+            raise DatasheetError(f"{config_path}: no rows")
         points = read_values(values_path, specs)
-        for spec in config.get("spec", []):
-            if spec["name"] not in points:
-                raise DatasheetError(f"{values_path}: no line of row {spec['name']}")
-            where, value = worst(spec, points[spec["name"]])
-            typical = [point for point in points[spec["name"]] if point[0].split()[0] == TYPICAL]
-            drawn = any("layout" in cell for cell in config.get("cell", []))
-            rows.append({"cell": ", ".join(CELL_NAMES.get(cell["name"], cell["name"])
-                                           for cell in config.get("cell", [])),
-                         "about": spec.get("about", spec["name"]), "limit": limit_text(spec),
-                         "unit": spec.get("unit", ""),
-                         "typical": with_unit(typical[0][1], spec.get("unit", "")) if typical else "not run at tt",
-                         "worst": with_unit(value, spec.get("unit", "")), "where": where,
-                         "source": "extracted layout" if drawn else "schematic",
-                         "state": "met" if margin(spec, value) >= 0 else "missed"})
+        drawn = any("layout" in cell for cell in config.get("cell", []))
+        for spec in specs.values():
+            unit = spec.get("unit", "")
+            entry = {"cell": ", ".join(CELL_NAMES.get(cell["name"], cell["name"]) for cell in config.get("cell", [])),
+                     "about": spec.get("about", spec["name"]), "limit": limit_text(spec), "unit": unit,
+                     "typical": typical_text(points.get(spec["name"], []), unit) if spec["name"] in points
+                     else "not measured",
+                     "source": "extracted layout" if drawn else "schematic"}
+            row_verdict(spec, section, report_path, entry)
+            same_run(entry, points.get(spec["name"], []), spec["name"], values_path, report_path)
+            rows.append(entry)
     return rows
 
 
@@ -355,24 +500,25 @@ def write(arguments):
     limits = read_toml(arguments.limits)
     config = read_toml(arguments.config)
     name = config.get("name", os.path.splitext(os.path.basename(arguments.config))[0])
-    pending = read_pending(arguments.pending)
     specs = list(limits.get("spec", []))
     project = list(config.get("spec", []))
-    known = {spec["name"]: spec for spec in specs + project}
-    points = read_values(arguments.values, known)
-    sources = bench_sources(config, arguments.config)
     corners = limits.get("corner", [])
     if not corners or not specs:
         raise DatasheetError(f"{arguments.limits}: no corners or no rows")
+    known = {spec["name"]: spec for spec in specs + project}
+    report = read_report(arguments.report, name)
+    spec_check = read_check(report, arguments.report, "spec")
+    values = arguments.values or os.path.join(os.path.dirname(arguments.report), "spec", "values.csv")
+    points = read_values(values, known)
+    sources = bench_sources(config, arguments.config)
 
-    entries = [describe_row(spec, points.get(spec["name"], []), pending, name, sources) for spec in specs]
-    project_entries = [describe_row(spec, points.get(spec["name"], []), pending, name, sources)
-                       for spec in project]
-    worst_figures = {}
-    for spec in specs + project:
-        if spec["name"] in points:
-            worst_figures[spec["name"]] = worst(spec, points[spec["name"]])[1]
-    goals = [goal_entry(goal, worst_figures, pending, name) for goal in limits.get("goal", [])]
+    entries = [describe_row(spec, points.get(spec["name"], []), spec_check, arguments.report, values, sources)
+               for spec in specs]
+    project_entries = [describe_row(spec, points.get(spec["name"], []), spec_check, arguments.report, values,
+                                    sources) for spec in project]
+    goal_list = limits.get("goal", []) + config.get("goal", [])
+    goal_check = read_check(report, arguments.report, "goals") if goal_list else None
+    goals = [goal_entry(goal, goal_check, report, arguments.report) for goal in goal_list]
     cells = cell_tables(arguments.cell_config, arguments.cells) if arguments.cell_config else []
     plots = read_plots(arguments.plots) if arguments.plots else None
 
@@ -389,7 +535,8 @@ def write(arguments):
     add = out.append
     add("# KUMREL datasheet")
     add("")
-    add(f"Generated by `tools/datasheet.py` from the sign-off values of the {arguments.run}; do not edit.")
+    add(f"Generated by `tools/datasheet.py` from the sign-off report of the {arguments.run} (signoff "
+        f"{report['version']}, verdict {report['verdict']}); do not edit.")
     if plots:
         add(f"Curves and the noise estimate from {plots['run'][0]}.")
     add("")
@@ -450,22 +597,27 @@ def write(arguments):
     add("")
     add("## Specification")
     add("")
-    add("Typical is the worst point at tt, and worst the point with the least margin over every corner,")
-    add("clock phase, VIN end and mismatch sample of the row. A stretch row gates nothing.")
+    add("Each state is signoff's verdict on the row in the run's report, and worst and where are the")
+    add("point that it gives, the one with the least margin over every corner, clock phase, VIN end and")
+    add("mismatch sample of the row. Typical is the least and the greatest of the row's points at tt in")
+    add("the run's values. A stretch row gates nothing.")
     add("")
     out.extend(spec_table(entries + goals))
     add("")
-    add("Project rows, which hold the design to its own budgets:")
-    add("")
-    out.extend(spec_table(project_entries))
-    add("")
-    notes = [entry for entry in entries + goals + project_entries if entry.get("reason")]
+    if project_entries:
+        add("Project rows, which hold the design to its own budgets:")
+        add("")
+        out.extend(spec_table(project_entries))
+        add("")
+    notes = [entry for entry in entries + goals + project_entries
+             if entry["reason"] or not (entry["state"].startswith("met") or "stretch" in entry["state"])]
     if notes:
-        add("Rows not measured or missed, with the reason listed in `signoff/pending`:")
+        add("Rows not measured or missed, with what signoff said and the reason listed in `signoff/pending`:")
         add("")
         for entry in notes:
-            reason = entry["reason"][:1].upper() + entry["reason"][1:]
-            add(f"- {escape(entry['about'])}: {entry['state']}. {reason.rstrip('.')}.")
+            reason = entry["reason"] or "not listed in signoff/pending"
+            reason = reason[:1].upper() + reason[1:]
+            add(f"- {escape(entry['about'])}: {entry['state']}. {escape(reason).rstrip('.')}.")
         add("")
     if cells:
         add("## Drawn cells")
@@ -527,13 +679,15 @@ def read_clock(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="The datasheet from one sign-off run's values")
-    parser.add_argument("values", help="spec/values.csv of the whole-circuit sign-off run")
+    parser = argparse.ArgumentParser(description="The datasheet from one sign-off run's report and values")
+    parser.add_argument("report", help="report.json of the whole circuit's sign-off run, "
+                                       "e.g. build/signoff/kumrel/report.json")
+    parser.add_argument("--values", help="that run's spec/values.csv (default: beside the report)")
     parser.add_argument("--run", required=True, help="the run, e.g. 'CI run of <hash>, .ci/run on a clean clone'")
     parser.add_argument("--limits", default=os.path.join(ROOT, "signoff", "kumrel.limits.toml"))
     parser.add_argument("--config", default=os.path.join(ROOT, "signoff", "kumrel.toml"))
-    parser.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
-    parser.add_argument("--cells", help="folder of the cell configurations' sign-off runs (NAME/spec/values.csv)")
+    parser.add_argument("--cells", help="folder of the cell configurations' sign-off runs "
+                                        "(NAME/report.json and NAME/spec/values.csv)")
     parser.add_argument("--cell-config", nargs="*", default=[], help="the cell configurations")
     parser.add_argument("--plots", help="plots.txt of make datasheet-plots")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))

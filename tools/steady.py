@@ -17,6 +17,9 @@ STILL_TOLERANCE = 0.001
 WINDOW = 1e-6
 BIN = 5e-9
 WINDOW_SAMPLES_MIN = 10
+# The register counts half units (the half unit is the SAT and HI step): 0 to 16.5
+UNITS_MAX = 16.5
+TRIP = "trip"
 
 
 def flat_stretches(time, load):
@@ -66,13 +69,25 @@ def stretch_levels(time, load, stretches):
     return levels, ends
 
 
-def match_loads(found, expected):
+def match_loads(found, expected, start_load):
+    """Each flat stretch against its expected load. TRIP is a load that the deck chose itself
+    (just under SAT's trip), reached from below: it must lie above the load expected before it
+    (the load the waveform starts at, if it comes first) and below the one after it, if any."""
     listing = ", ".join(f"{value * 1e3:.4g} mA" for value in found) or "none"
     if len(found) != len(expected):
         raise WaveformError(f"found {len(found)} flat load stretches ({listing}), "
                             f"expected {len(expected)} windows")
     for number, (value, target) in enumerate(zip(found, expected), 1):
-        if abs(value - target) > FLAT_TOLERANCE * abs(target):
+        if target == TRIP:
+            before = expected[number - 2] if number > 1 else start_load
+            after = expected[number] if number < len(expected) else None
+            if not before < value or (after is not None and not value < after):
+                bounds = f"above {before * 1e3:.4g} mA" + \
+                    (f" and below {after * 1e3:.4g} mA" if after is not None else "")
+                raise WaveformError(f"flat stretch {number} sits at {value * 1e3:.4g} mA, "
+                                    f"not between the loads either side of the trip window "
+                                    f"({bounds}; found {listing})")
+        elif abs(value - target) > FLAT_TOLERANCE * abs(target):
             raise WaveformError(f"flat stretch {number} sits at {value * 1e3:.4g} mA, "
                                 f"expected {target * 1e3:.4g} mA (found {listing})")
 
@@ -83,20 +98,42 @@ def measure_window(time, vreg, nunits, end):
         raise WaveformError(f"window ending at {end * 1e6:.3f} us holds fewer than "
                             f"{WINDOW_SAMPLES_MIN} samples")
     v = vreg[inside]
-    units = np.rint(nunits[inside])
-    error = np.max(np.abs(v - VTARGET)) * 1e3
+    # Shifts are counted in half units, so a half-unit step counts as one
+    half_units = np.rint(2 * nunits[inside])
+    low = (VTARGET - v.min()) * 1e3
+    high = (v.max() - VTARGET) * 1e3
+    error = max(low, high)
     ripple = (v.max() - v.min()) * 1e3
-    shifts = int(np.count_nonzero(np.diff(units)))
-    return error, ripple, shifts
+    shifts = int(np.count_nonzero(np.diff(half_units)))
+    return error, ripple, shifts, low, high, float(half_units.max()) / 2
 
 
 def parse_loads(text):
     try:
-        loads = [float(item) for item in text.split(",")]
+        loads = [item.strip() if item.strip() == TRIP else float(item) for item in text.split(",")]
     except ValueError:
         raise argparse.ArgumentTypeError(f"not a list of currents: {text!r}")
-    if not loads or any(value <= 0 for value in loads):
+    if not loads or any(value != TRIP and value <= 0 for value in loads):
         raise argparse.ArgumentTypeError(f"loads must be positive currents: {text!r}")
+    if loads.count(TRIP) > 1:
+        raise argparse.ArgumentTypeError(f"one trip window at most: {text!r}")
+    return loads
+
+
+def deck_mode(trip_loads, loads):
+    """The deck's trip parameter, from signoff's SIGNOFF_TRIP: 1 holds the trip load alone
+    (trip_loads), 0 or unset (the deck's default) the fixed loads."""
+    value = os.environ.get("SIGNOFF_TRIP", "0")
+    try:
+        trip = float(value)
+    except ValueError:
+        raise WaveformError(f"SIGNOFF_TRIP is {value!r}, not 0 or 1")
+    if trip not in (0, 1):
+        raise WaveformError(f"SIGNOFF_TRIP is {value!r}, not 0 or 1")
+    if trip == 1:
+        if trip_loads is None:
+            raise WaveformError("the deck ran with trip = 1 but no --trip-loads were given")
+        return trip_loads
     return loads
 
 
@@ -104,31 +141,49 @@ def main():
     parser = argparse.ArgumentParser(description="Static error, ripple and shifts at steady loads")
     parser.add_argument("file", nargs="?", help="wrdata file (default $SIGNOFF_DIR/steady.txt)")
     parser.add_argument("--loads", type=parse_loads, required=True,
-                        help="expected flat loads in order, in A, comma separated")
+                        help="expected flat loads in order, in A, comma separated; 'trip' for the "
+                             "load that the deck sets just under SAT's trip")
+    parser.add_argument("--trip-loads", type=parse_loads,
+                        help="the same, for the deck's trip = 1 runs ($SIGNOFF_TRIP)")
     arguments = parser.parse_args()
     try:
         path = arguments.file or default_path("steady.txt")
         waveform = read_waveform(path, ["time", "vreg", "iload", "nunits"])
         time, load = waveform["time"], waveform["iload"]
         nunits = waveform["nunits"]
-        if nunits.min() < -0.5 or nunits.max() > 16.5:
+        if nunits.min() < -0.25 or nunits.max() > UNITS_MAX + 0.25:
             raise WaveformError(f"nunits runs from {nunits.min():.3g} to {nunits.max():.3g}, "
-                                f"outside 0 to 16")
+                                f"outside 0 to {UNITS_MAX:g}")
+        loads = deck_mode(arguments.trip_loads, arguments.loads)
         levels, ends = stretch_levels(time, load, flat_stretches(time, load))
-        match_loads(levels, arguments.loads)
-        results = []
-        for number, (end, target) in enumerate(zip(ends, arguments.loads), 1):
-            error, ripple, shifts = measure_window(time, waveform["vreg"], nunits, end)
-            print(f"steady: window {number} at {target * 1e3:.4g} mA, {(end - WINDOW) * 1e6:.3f} "
-                  f"to {end * 1e6:.3f} us: static_error_mv = {error:.4g}, ripple_mv = {ripple:.4g}, "
-                  f"shifts = {shifts}", file=sys.stderr)
-            results.append((error, ripple, shifts))
+        match_loads(levels, loads, float(load[0]))
+        fixed, trip = [], []
+        for number, (end, target, level) in enumerate(zip(ends, loads, levels), 1):
+            error, ripple, shifts, low, high, units = measure_window(time, waveform["vreg"],
+                                                                     nunits, end)
+            print(f"steady: window {number} at {level * 1e3:.4g} mA"
+                  f"{' (trip)' if target == TRIP else ''}, {(end - WINDOW) * 1e6:.3f} "
+                  f"to {end * 1e6:.3f} us: static_error_mv = {error:.4g} ({low:.4g} low, "
+                  f"{high:.4g} high), ripple_mv = {ripple:.4g}, shifts = {shifts}, "
+                  f"units up to {units:g}", file=sys.stderr)
+            (trip if target == TRIP else fixed).append((error, ripple, shifts, low, high, units,
+                                                        level))
     except WaveformError as error:
         fail(str(error))
-    report([("static_error_mv", max(item[0] for item in results)),
-            ("ripple_mv", max(item[1] for item in results)),
-            ("shifts", max(item[2] for item in results))])
-
+    figures = []
+    if fixed:
+        figures += [("static_error_mv", max(item[0] for item in fixed)),
+                    ("ripple_mv", max(item[1] for item in fixed)),
+                    ("shifts", max(item[2] for item in fixed))]
+    if trip:
+        error, ripple, shifts, low, high, units, level = trip[0]
+        figures += [("static_error_trip_mv", error), ("trip_ripple_mv", ripple),
+                    ("trip_shifts", shifts), ("trip_units", units),
+                    ("trip_load_ma", level * 1e3)]
+    windows = fixed + trip
+    figures += [("static_error_low_mv", max(item[3] for item in windows)),
+                ("static_error_high_mv", max(item[4] for item in windows))]
+    report(figures)
 
 if __name__ == "__main__":
     main()

@@ -1,4 +1,4 @@
-* kumrel_buffer shares: full and minimum share, SAT trip against a unit, own current at 0.1 mA, band of the loop
+* kumrel_buffer shares: full and minimum share, SAT trip against the half unit, own current at 0.1 mA, band of the loop
 
 * PARAMETERS
 .param rsupply = 0.2
@@ -18,8 +18,10 @@ VINPUT input 0 1.2
 VDRIVE drive 0 1.2
 RDRIVE drive in {rdrive}
 VREG vreg 0 1.2
-* One power unit at VREG 1.2 V, for the unit current that SAT is referred to
+* One power unit and the half unit at VREG 1.2 V: SAT is referred to the half unit, the
+* register's step at SAT (U1)
 VUNIT vreg_unit 0 1.2
+VHALF vreg_half 0 1.2
 
 * CLOSED LOOP
 * A second copy with the OTA on VREG against T120F; VREG forced and swept, so the share
@@ -35,6 +37,7 @@ XOTA vin 0 input input ota_out obal ibias vbn kumrel_ota
 XBUFFER vin_buffer 0 in obal vg vbn sat vreg kumrel_buffer
 XPASSA vin_passa vg vreg kumrel_passa
 XUNIT vin 0 vin vreg_unit kumrel_unit
+XHALF vin 0 vin vreg_half kumrel_unit_half
 
 XLADDER vref 0 t122 t120 t114 t120f kumrel_ladder
 XOTALOOP vin 0 vreg_loop t120f out_loop obal_loop ibias_loop vbn_loop kumrel_ota
@@ -42,7 +45,7 @@ XBUFFERLOOP vin 0 out_loop obal_loop vg_loop vbn_loop sat_loop vreg_loop kumrel_
 XPASSALOOP vin_loop vg_loop vreg_loop kumrel_passa
 
 * SAVE
-.save i(VUNIT) i(VREG) i(VPASSA) i(VBUFFER) v(obal) v(in) v(sat) v(vin) i(VLOOP) v(vreg_loop)
+.save i(VUNIT) i(VHALF) i(VREG) i(VPASSA) i(VBUFFER) v(obal) v(in) v(sat) v(vin) i(VLOOP) v(vreg_loop)
 
 .control
 * DRIVEN: IN swept down from VIN with VREG at 1.2 V, so the share rises through SAT's trip
@@ -50,10 +53,12 @@ op
 let obal_op = v(obal)
 let vin_op = v(vin)
 let iu = i(VUNIT)
+let ih = i(VHALF)
 let start = obal_op - 0.5
 set start_value = "$&start"
 set stop_value = "$&vin_op"
 set iu_value = "$&iu"
+set ih_value = "$&ih"
 echo obal_v = $&obal_op
 * 20 mV steps over the whole range, then 1 mV steps over 50 mV around SAT's last rise and
 * around the 0.1 mA share (each point of the extracted buffer's sweep costs about 0.15 s)
@@ -93,12 +98,16 @@ let sat_rel_fine = v(sat) - v(vin) / 2
 meas dc sat_trip find share_fine when sat_rel_fine=0 rise=last
 let iu_ma = $iu_value * 1e3
 let trip_ma = sat_trip * 1e3
+let ih_ma = $ih_value * 1e3
 let trip_units = sat_trip / $iu_value
+let trip_half_units = sat_trip / $ih_value
 echo iu_ma = $&iu_ma
+echo ihalf_ma = $&ih_ma
 echo full_share_ma = $full_ma_value
 echo min_share_ua = $min_ua_value
 echo sat_trip_ma = $&trip_ma
 echo sat_trip_units = $&trip_units
+echo sat_trip_half_units = $&trip_half_units
 echo supply_at_01ma_ua = $iq_ua_value
 set trip_value = "$&sat_trip"
 
@@ -120,9 +129,9 @@ end
 echo vreg_40ua_v = $&v40
 
 * NO CHATTERING (C1)
-* A SAT add must leave the analog path sourcing: trip above 1.1 x (unit + minimum share).
-* SAT must fire before the path saturates: the loop's full share above 1.1 x the trip.
-let trip_margin = $trip_value / (1.1 * ($iu_value + $min_value))
+* A SAT add (half a unit) must leave the analog path sourcing: trip above 1.1 x (half unit +
+* minimum share). SAT must fire before the path saturates: the loop's full share above 1.1 x the trip.
+let trip_margin = $trip_value / (1.1 * ($ih_value + $min_value))
 let full_margin = loop_top / (1.1 * $trip_value)
 echo c1_trip_margin = $&trip_margin
 echo c1_full_margin = $&full_margin

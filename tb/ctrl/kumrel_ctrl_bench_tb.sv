@@ -1,4 +1,5 @@
-// Controller bench: replays per-cycle comparator and SAT traces and checks en[15:0] every cycle.
+// Controller bench: replays per-cycle comparator and SAT traces and checks en[15:0] and the half
+// unit every cycle.
 
 `timescale 1ns / 1ps
 
@@ -8,7 +9,8 @@ module kumrel_ctrl_bench_tb;
   localparam real DECIDE = 1.0;   // comparator clock-to-output, worst case
   localparam int RESET_CYCLES = 2;  // before each trace
   localparam int STDERR = 32'h8000_0002;
-  localparam string HEADER = "cycle,rst_n,lo,mid,hi,sat,en";
+  localparam string HEADER = "cycle,rst_n,lo,mid,hi,sat,en,half";
+  localparam int FIELDS = 8;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -17,6 +19,7 @@ module kumrel_ctrl_bench_tb;
   logic        hi = 1'b0;
   logic        sat = 1'b0;
   logic [15:0] en;
+  logic        half;
 
   kumrel_ctrl dut (
     .clk   (clk),
@@ -25,7 +28,8 @@ module kumrel_ctrl_bench_tb;
     .mid   (mid),
     .hi    (hi),
     .sat   (sat),
-    .en    (en)
+    .en    (en),
+    .half  (half)
   );
 
   // CLOCK
@@ -49,6 +53,7 @@ module kumrel_ctrl_bench_tb;
   bit           trace_hi[$];
   bit           trace_sat[$];
   logic [15:0]  trace_en[$];
+  logic         trace_half[$];
 
   function automatic bit is_digit(input byte character);
     return character >= "0" && character <= "9";
@@ -80,7 +85,7 @@ module kumrel_ctrl_bench_tb;
     int    line_number = 0;
     bit    header_seen = 0;
     string line;
-    string fields[7];
+    string fields[FIELDS];
 
     trace_rst_n.delete();
     trace_lo.delete();
@@ -88,6 +93,7 @@ module kumrel_ctrl_bench_tb;
     trace_hi.delete();
     trace_sat.delete();
     trace_en.delete();
+    trace_half.delete();
 
     file = $fopen(path, "r");
     if (file == 0) begin
@@ -110,13 +116,13 @@ module kumrel_ctrl_bench_tb;
 
       for (int index = 0; index <= line.len(); index++) begin
         if (index == line.len() || line[index] == ",") begin
-          if (field >= 7) refuse(path, line_number, "more than seven fields");
+          if (field >= FIELDS) refuse(path, line_number, "more than eight fields");
           fields[field] = line.substr(start, index - 1);
           field++;
           start = index + 1;
         end
       end
-      if (field != 7) refuse(path, line_number, "fewer than seven fields");
+      if (field != FIELDS) refuse(path, line_number, "fewer than eight fields");
 
       for (int column = 0; column < 6; column++) begin
         if (fields[column].len() == 0) refuse(path, line_number, "empty field");
@@ -135,6 +141,7 @@ module kumrel_ctrl_bench_tb;
         if (digit < 0) refuse(path, line_number, "en must be four hex digits");
         value = value * 16 + digit;
       end
+      if (fields[7] != "0" && fields[7] != "1") refuse(path, line_number, "half must be 0 or 1");
 
       trace_rst_n.push_back(fields[1] == "1");
       trace_lo.push_back(fields[2] == "1");
@@ -142,6 +149,7 @@ module kumrel_ctrl_bench_tb;
       trace_hi.push_back(fields[4] == "1");
       trace_sat.push_back(fields[5] == "1");
       trace_en.push_back(16'(value));
+      trace_half.push_back(fields[7] == "1");
     end
     $fclose(file);
 
@@ -198,9 +206,10 @@ module kumrel_ctrl_bench_tb;
   endtask
 
   task automatic fail(input string path, input int cycle, input string what,
-                      input logic [15:0] expected);
+                      input logic [15:0] expected_en, input logic expected_half);
     failures++;
-    $fdisplay(STDERR, "%s cycle %0d: %s: en = %h, expected %h", path, cycle, what, en, expected);
+    $fdisplay(STDERR, "%s cycle %0d: %s: en = %h, half = %b, expected %h, %b", path, cycle, what,
+              en, half, expected_en, expected_half);
   endtask
 
   task automatic replay(input string path);
@@ -218,6 +227,7 @@ module kumrel_ctrl_bench_tb;
 
     for (int cycle = 0; cycle < trace_en.size(); cycle++) begin
       logic [15:0] held = (cycle == 0) ? 16'h0000 : trace_en[cycle - 1];
+      logic        held_half = (cycle == 0) ? 1'b0 : trace_half[cycle - 1];
 
       @(posedge clk);
       falls_at_rise = gated_falls;
@@ -225,7 +235,8 @@ module kumrel_ctrl_bench_tb;
 
       // The register holds through the rising edge
       #(DECIDE - 0.1);
-      if (en !== held) fail(path, cycle, "register moved before the falling edge", held);
+      if (en !== held || half !== held_half)
+        fail(path, cycle, "register moved before the falling edge", held, held_half);
 
       #0.1;
       rst_n = trace_rst_n[cycle];
@@ -235,7 +246,8 @@ module kumrel_ctrl_bench_tb;
 
       @(negedge clk);
       #(DECIDE);
-      if (en !== trace_en[cycle]) fail(path, cycle, "register after the falling edge", trace_en[cycle]);
+      if (en !== trace_en[cycle] || half !== trace_half[cycle])
+        fail(path, cycle, "register after the falling edge", trace_en[cycle], trace_half[cycle]);
 
       // S3: no register clock in the dead zone
       #(PERIOD / 2 - DECIDE - 0.1);

@@ -108,8 +108,8 @@ SAMPLE = 10e-9
 PERIOD = 100e-9
 
 
-def steady_case(name, loads, windows, hold=None):
-    """windows: (offset V, ripple peak-to-peak V, unit changes) per hold."""
+def steady_case(name, loads, windows, hold=None, step=1.0):
+    """windows: (offset V, ripple peak-to-peak V, unit changes) per hold; step: units a change moves."""
     holds = hold or [HOLD] * len(loads)
     points, starts = [], []
     t = 0.0
@@ -136,7 +136,7 @@ def steady_case(name, loads, windows, hold=None):
         # Changes alternate 6 -> 5 -> 6 at 100 ns spacing from 200 ns into the window
         for change in range(changes):
             moment = window_start + 200e-9 + 100e-9 * change
-            nunits[inside & (time >= moment)] = 5.0 if change % 2 == 0 else 6.0
+            nunits[inside & (time >= moment)] = 6.0 - step if change % 2 == 0 else 6.0
     write(name, {"time": time, "vreg": vreg, "iload": iload, "nunits": nunits})
 
 
@@ -163,6 +163,17 @@ def steady_cases():
     # Window 3 at 5 mA, half the expected 10 mA
     steady_case("steady_half_load.txt", [0.1e-3, 2e-3, 5e-3, 2e-3, 0.1e-3],
                 [(0.0, 0.001, 0)] * 5)
+
+    # A trip window second, at 1.3 mA, a load that the deck chose, with the worst static error
+    # (25 mV low) and half-unit changes; and the same window at 12 mA, above the 10 mA after it
+    trip = [(0.002, 0.001, 0), (-0.025, 0.002, 2), (0.008, 0.003, 1), (-0.012, 0.004, 0)]
+    steady_case("steady_trip.txt", [0.1e-3, 1.3e-3, 10e-3, 2e-3], trip, step=0.5)
+    steady_case("steady_trip_outside.txt", [0.1e-3, 12e-3, 10e-3, 2e-3], trip, step=0.5)
+    # The deck's trip = 1 run: 0.1 mA for 0.1 us, too short to be a window, then the trip load
+    # alone; and the same with the trip load under the 0.1 mA it starts from
+    steady_case("steady_trip_only.txt", [0.1e-3, 1.3e-3], trip[:2], hold=[0.1e-6, HOLD], step=0.5)
+    steady_case("steady_trip_only_below.txt", [0.1e-3, 0.05e-3], trip[:2], hold=[0.1e-6, HOLD],
+                step=0.5)
 
     with open(os.path.join(HERE, "steady_rising.txt")) as handle:
         lines = handle.readlines()

@@ -296,7 +296,7 @@ count from the cores it may use). While designing, one bench runs at one corner 
 | Shunt buffer | `circuits/kumrel_buffer.spice` | `layout/kumrel_buffer.tcl` | degenerated lvt pair (4:1) on a 20 uA tail from VBN compares OTA OUT with OBAL; a PMOS fold and a 1:13 NMOS mirror pull the share from VG's diode; start-up sinks from VBN; SAT from a share copy against a one-finger replica of a power unit, whose drain a cascode holds at VREG, enabled only while the share is high |
 | Analog power device | `circuits/kumrel_passa.spice` | `layout/kumrel_passa.tcl` | pfet W 192 L 0.3 (32 fingers of 6 um), 16 times the buffer's diode finger |
 | Ladder | `circuits/kumrel_ladder.spice` | schematic | 65 res_high_po segments of 20 mV from VREF with end dummies, 60 pF on T122, 40 pF on T120 and T114, T120F through 50 um of res_high_po_0p35 into 2 pF |
-| Comparators | `circuits/kumrel_comparator.spice`, `circuits/kumrel_comparator_fine.spice` | `layout/kumrel_comparator.tcl`, `layout/kumrel_comparator_fine.tcl` | StrongARM on an nfet_01v8 pair (cross-quad and ABBA) with a delayed tail clock, two inverters a side and a NAND SR latch; 3.2 um2 pair for LO and MID, 8 um2 for HI |
+| Comparators | `circuits/kumrel_comparator.spice`, `circuits/kumrel_comparator_fine.spice` | `layout/kumrel_comparator.tcl`, `layout/kumrel_comparator_fine.tcl` (shared procedures in `layout/strongarm.tcl`) | StrongARM on an nfet_01v8 pair (cross-quad and ABBA) with a delayed tail clock, two inverters a side and a NAND SR latch; 3.2 um2 pair for LO and MID, 8 um2 for HI |
 | Power unit | `circuits/kumrel_unit.spice` | schematic | pfet W 11 L 0.15 from VIN to VREG, driven by an inverter from VIN |
 | Clock buffer | `circuits/kumrel_clkbuf.spice` | schematic | two inverters from the bench clock to LO, HI and the controller; a latch (transparent while CLK is low) and an AND gate give MID its clock only while SAT is high |
 | Controller | `rtl/kumrel_ctrl.sv` | `flow/` (stock OpenROAD flow, sky130_fd_sc_hd) | two-flop SAT synchroniser, gated-clock thermometer register, in ngspice through `d_cosim` and Verilator with the routed clock-to-en delay |
@@ -334,7 +334,7 @@ the wrong latch node, and LVS catches it. The PNGs come from `tools/layout_png.p
 | Folder | Contents |
 |---|---|
 | `circuits/` | one leaf block a file, and the top level `kumrel_ldo.spice` with its wire estimates |
-| `layout/` | one Magic Tcl script for each drawn cell |
+| `layout/` | one Magic Tcl script for each drawn cell, and `strongarm.tcl`, the procedures that both comparator cells draw from |
 | `rtl/` | the controller and its `d_cosim` wrapper |
 | `tb/` | whole-circuit benches (`droop`, `steady`, `ramp`, `loop`, `startup`, `quiescent`, `psr`, `unit`, `sweep`, `noise`) and their shared harness; block benches in `tb/blocks/`, the model's block decks in `tb/model/`, the drawn cells' own benches in `tb/cells/`, the controller's reset bench and its bench against the model in `tb/ctrl/` |
 | `model/` | the loop model (`kumrel.py`), the `model` bench that fits it from block benches (`fit.py`) and its studies (`studies.py`) |
