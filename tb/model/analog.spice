@@ -59,14 +59,16 @@ set full_value = "$&full_share"
 let vhalf = v(vin)[0] / 2
 set vh = "$&vhalf"
 meas dc vreg_trip find v(vreg) when satv=$vh rise=last
-let fine_top = vreg_trip + 1m
-let fine_bottom = vreg_trip - 1m
+* SAT switches inside one 2 mV step, so the interpolated crossing can sit up to a step from the
+* true one (1.19304 against 1.19398 V at tt, 1.62 V): the fine sweep spans a step either side
+let fine_top = vreg_trip + 2m
+let fine_bottom = vreg_trip - 2m
 set fine_top_value = "$&fine_top"
 set fine_bottom_value = "$&fine_bottom"
 set band_plot = $curplot
 
 * SAT TRIP
-* 0.1 mV steps through the trip
+* 0.1 mV steps through the trip, 41 points
 dc VREG $fine_top_value $fine_bottom_value -0.1m
 let share_fine = i(VSHARE)
 let sat_fine = v(sat)
