@@ -37,7 +37,8 @@ meas tran vend_low min v(vreg) from=$&tend to=$&tstop
 meas tran units_end find nunits at=$&tcount
 let ramp_error_mv = 1000 * max(vhigh - 1.2, 1.2 - vlow)
 let ramp_end_error_mv = 1000 * max(vend_high - 1.2, 1.2 - vend_low)
-let units_at_end = floor(units_end + 0.5)
+* in half units: the register counts the half unit
+let units_at_end = floor(2 * units_end + 0.5) / 2
 echo ramp_error_mv = $&ramp_error_mv
 echo ramp_end_error_mv = $&ramp_end_error_mv
 echo units_at_end = $&units_at_end
