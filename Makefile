@@ -132,22 +132,26 @@ datasheet-plots: $(CIRCUIT)
 # and doc/plots/model_NAME.png, misses too, and fails if any case missed or could not run
 MODEL_RUNS := $(BUILD)/model_corners
 MODEL_TT := tests/cases/model_params_tt.json
-.PHONY: model-corners model-stability model-limit-cycle model-itae model-static model-studies
+.PHONY: model-corners model-stability model-limit-cycle model-itae model-static model-studies plot-packages
+
+# The studies plot with matplotlib, which CI does not install
+plot-packages:
+	python3 -m pip install --quiet --disable-pip-version-check numpy matplotlib
 
 model-corners: $(CIRCUIT)
 	signoff sim signoff/kumrel.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.62,1.98 \
 		--at phase=0 --samples 0 -j 2 --out $(MODEL_RUNS)
 
-model-stability:
+model-stability: plot-packages
 	OPENBLAS_NUM_THREADS=1 python3 model/studies.py stability --params $(MODEL_TT)
 
-model-limit-cycle:
+model-limit-cycle: plot-packages
 	OPENBLAS_NUM_THREADS=1 python3 model/studies.py limit_cycle --params $(MODEL_TT)
 
-model-itae: model-corners
+model-itae: model-corners plot-packages
 	OPENBLAS_NUM_THREADS=1 python3 model/studies.py itae --runs $(MODEL_RUNS)
 
-model-static: model-corners
+model-static: model-corners plot-packages
 	OPENBLAS_NUM_THREADS=1 python3 model/studies.py static --runs $(MODEL_RUNS)
 
 model-studies: model-stability model-limit-cycle model-itae model-static
@@ -161,7 +165,7 @@ crossings: rtl
 	signoff sim crossings/kumrel_crossings.toml unit ota buffer passa comparator ladder clkbuf loop startup \
 		--out $(BUILD)/crossings; status=$$?; \
 	python3 tools/crossings_table.py crossings/kumrel_crossings.toml $(BUILD)/crossings/spec/values.csv doc/crossings.md \
-		&& exit $$status
+		--tree "$$(git describe --always --dirty)" && exit $$status
 
 # SWEEP ACROSS ONE UNIT STEP (outside CI; design review R1)
 # 8.5 to 10 mA in 4 us at the slow corners (VIN 1.62 V), where a saturated share would park VREG

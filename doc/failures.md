@@ -123,7 +123,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   40:3 lifted the ff_cold trip to 71 to 81% but pushed the ss_cold trip to 91%, where the loop only
   reaches 91 to 94% of the full share, so it was not kept. The fix needs SAT referred to a unit's
   current, or a gate-low rail that caps the units at the strong corners (design review R4); both
-  rows stay in `signoff/pending`.
+  rows were listed in `signoff/pending` until the third analog cut met them.
 - **A shed inside the watch window.** In the first whole run, ss_cold with the first mismatch
   sample shed its last unit at 2 mA 330 ns after the ramp down from 10 mA, inside the 1 us watch
   window (one shift, 34 mV of ripple). Three units there carry 2 mA at about 1.216 V, so VREG crept
@@ -222,7 +222,7 @@ Found by the first extractions, DRC and LVS of each drawing, each mended in the 
   now gates MID's clock with SAT, latched while CLK is low: 181.7 uA at tt on the extracted core.
   The controller's synchroniser holds `sat & mid` low until MID has made a whole decision.
 
-## Static error on a slow ramp at ff_hot (open)
+## Static error on a slow ramp at ff_hot (closed by the half unit)
 
 The `ramp` bench reaches 10 mA in 5 us. At ff_hot the analog share carries up to SAT's trip,
 2.5 mA (1.29 units of 1.95 mA), before a unit is added, and at that share VREG is 1.159 V:
@@ -233,9 +233,38 @@ on the loop bench at 2.5 mA, ff_hot:
 1. NMOS mirror 1:15: VREG +6 mV, worst phase margin 55.8 degrees (ss_cold, 500 uA).
 2. Gain resistor 125 um (higher OTA gain): +3 mV, worst margin 54.6 degrees.
 3. Both: +8 mV, worst margin 50.1 degrees.
-Halving the pair's degeneration gave +2 mV and cost 6 degrees. None closes the 5 mV without
-taking the phase margin under its 55-degree aim, so none was kept; the row stays in
-`signoff/pending`.
+Halving the pair's degeneration gave +2 mV and cost 6 degrees. Attempts 2 and 3 took the margin
+under its 55-degree aim; attempt 1 kept a worst margin of 55.8 degrees on schematics with the
+5 us ramp (the pending row said that every attempt cost the aim, which was wrong for it). None
+was taken up, and the row stayed in `signoff/pending` until the half unit (design review U1, V1) halved the
+share that the analog path carries before SAT adds: at ff_hot the trip is now 1.46 mA and the
+ramp row 20.38 mV (`signoff sim signoff/kumrel.toml ramp --corner ff_hot` on the extracted core
+of 5d66ee5), and in CI (README, results table).
+
+## The half unit (design review U1, V1)
+
+- **SAT's replica ratio.** SAT must trip above 1.1 x (Iu/2 + minimum share) at every corner, both
+  VIN ends, with mismatch, with the buffer's tail unchanged. With the replica NMOS MN5 at three
+  fingers of 1.0 um the trip fell to 0.53 unit currents at ss_cold, 1.62 V, under the 0.55 and
+  more that the margin needs; at 1.2 um it rose to 0.68 to 0.79 units, more share for the
+  analog path to carry at the trip than the margin asks. 1.15 um gives 0.643 to 0.757 units
+  (0.446 mA at ss_cold, 1.62 V, to 1.43 mA at ff_hot, 1.98 V), a trip margin of 1.167 to 1.372
+  nominal and at least 1.12 in three mismatch samples at ss_cold and ss_hot, 1.62 V (buffer
+  bench, extracted buffer, `signoff sim` while designing); the CI figures are in the README.
+- **Model bench: the fine SAT sweep.** The model's analog deck found SAT's trip with VREG swept in
+  2 mV steps, then in 0.1 mV steps over 1 mV either side of the interpolated crossing. SAT now
+  switches inside one 2 mV step, so the interpolation put the crossing at 1.19304 V where it is
+  1.19398 V (tt, 1.62 V), at the very top of the fine window, and the fine measure found no
+  crossing: the model bench failed. The fine sweep now spans 2 mV either side.
+- **Steady trip search, one plot a sweep.** The first trip search in the steady deck measured the
+  fine DC sweep against the vector it had built in the coarse sweep's plot: each analysis makes a
+  plot of its own, and a vector made with let stays in the plot it was made in. Each sweep now
+  builds its own vector, and figures cross between them as variables.
+- **Release after the half unit.** HI sheds half a unit in three edges, so a release takes twice
+  the edges it took with whole units. The steady deck's 0.2 us ramp from 10 to 2 mA outran the
+  sheds at ss_cold: VREG rose to 1.485 V, every unit was shed, LO added back, and the 2 mA window
+  still held 5 shifts and 42.8 mV of static error (nominal steady run at ss_cold while designing).
+  See "CI time", "Steady loads, third pass". A faster release that keeps C2 is the next work's.
 
 ## CI time
 
@@ -351,6 +380,20 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
   core-minute and 120-minute limits hold on two cores; the plan's 0.5 core-minutes per simulated
   microsecond (0.83 to 0.93 there) does not (`budget:ci_time`). The eight-core run of 174015f,
   after them, took 224.4 core-minutes for the same work.
+- **Steady loads, third pass (the half unit).** The ramp down from 10 to 2 mA takes 0.4 us
+  instead of 0.2 us (see "Release after the half unit"): the last shed then came 153 ns after
+  the ramp at ss_cold, and the 2 mA window held no shift and 0.26 mV of ripple; at ss_hot the last
+  unit after the ramp to 10 mA moved 263 ns after it, inside the 0.3 us to settle (nominal steady
+  runs while designing). The deck is 4.4 us.
+- **The trip hold in every steady run, rejected.** Holding 95% of the trip inside each of the 23
+  steady runs, with its own 0.2 us ramp, 0.2 us to settle and 1 us watched, made the deck 5.8 us:
+  330 to 377 s a run at tt, ss_cold and ff_hot (seven runs sharing the eight cores), against
+  216 s on average for the 4.2 us deck (82.7 core-minutes for 23 runs in the two-core CI run of
+  c21e5ad): about 40 core-minutes more in CI, which would take it over the 200. It also put
+  the trip in the runs at each corner's own VIN, where 1.62 V is not the worse end at the slow
+  corners (ss_cold: 4.24 mV at 1.62 V against 8.21 mV at 1.98 V). The hold now has runs of its
+  own: the same deck with trip = 1, 1.5 us, 78 to 95 s a run (tt at 1.62 and 1.98 V, ff_hot), at
+  VIN 1.98 V with two mismatch samples a corner.
 
 ## Datasheet
 
@@ -390,8 +433,11 @@ taking the phase margin under its 55-degree aim, so none was kept; the row stays
   missed by 0.06 ns at the slow corner: CLK fall to en is 2.05 to 2.46 ns there (0.73 to 0.90 ns
   at the fast corner), of which 1.4 ns is the clock tree and the gate. Nothing samples en, so
   the SDC now asks only that en settle within one register period, and the delay is reported as
-  a figure of the loop (design review R6). It is about twice the 1 ns that the co-simulation's
-  output bridge assumes; the whole-circuit benches have not been run with the longer delay.
+  a figure of the loop (design review R6). It was about twice the 1 ns that the co-simulation's
+  output then assumed; the co-simulation now takes 2.5 ns from CLK fall to en at every corner
+  (d_cosim delay 2.5 ns and the 1 ps input bridge, `circuits/kumrel_ldo.spice`), more than the
+  routed 2.05 to 2.46 ns, and every whole-circuit bench runs with it (`budget:ctrl_delay` keeps
+  the gap to the droop budget's 1 ns open).
 
 ## Loop model
 
