@@ -332,3 +332,53 @@ def test_wrong_header_refused(tmp_path):
     case = tmp_path / "case.csv"
     case.write_text("\n".join(["row,value,where,unit,netlist"] + lines[1:]) + "\n")
     refused(run(tmp_path / "datasheet.md", REPORT, str(case)), "header is")
+
+
+# NOTES FROM RUNS OUTSIDE THE SIGN-OFF
+# The comparator's and the ladder's signoff sim runs and the estimate document, written for this
+# test in tests/cases/datasheet_runs and datasheet_estimate.md
+
+RUNS = os.path.join(CASES, "datasheet_runs")
+
+
+def test_reference_from_the_ladder_runs(tmp_path):
+    out = tmp_path / "datasheet.md"
+    text = written(run(out, REPORT, VALUES, "--ladder-run", f"{RUNS}=ladder run of abc1234"), out)
+    # the largest current and the smallest impedance over the two corners
+    assert "supply 14.7 uA into VREF" in text
+    assert "at most 95 ohm" not in text and "at most 87 ohm" in text
+    assert "ss_cold, tt (ladder run of abc1234" in text
+
+
+def test_ladder_run_with_a_figure_missing_refused(tmp_path):
+    garbled = os.path.join(CASES, "datasheet_runs_garbled")
+    result = run(tmp_path / "datasheet.md", REPORT, VALUES, "--ladder-run", f"{garbled}=a run")
+    assert result.returncode != 0
+    assert "printed no vref_rmax_ohm" in result.stderr
+
+
+def test_run_without_its_name_refused(tmp_path):
+    result = run(tmp_path / "datasheet.md", REPORT, VALUES, "--ladder-run", RUNS)
+    assert result.returncode != 0
+    assert "FOLDER=RUN" in result.stderr
+
+
+def test_estimate_summary(tmp_path):
+    out = tmp_path / "datasheet.md"
+    estimate = os.path.join(CASES, "datasheet_estimate.md")
+    text = written(run(out, REPORT, VALUES, "--estimate", estimate), out)
+    assert "at most 24.1 mV low (ff_hot) and 27.9 mV high (ss_cold), an estimate." in text
+
+
+def test_estimate_without_summary_refused(tmp_path):
+    estimate = os.path.join(CASES, "datasheet_estimate_none.md")
+    result = run(tmp_path / "datasheet.md", REPORT, VALUES, "--estimate", estimate)
+    assert result.returncode != 0
+    assert "no 'Summary: ' lines" in result.stderr
+
+
+def test_unnamed_runs_said_plainly(tmp_path):
+    out = tmp_path / "datasheet.md"
+    text = written(run(out), out)
+    assert "Not given: no ladder bench run was named." in text
+    assert "Not given: no estimate document was named." in text

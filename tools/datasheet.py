@@ -36,6 +36,7 @@ CELL_NAMES = {
     "kumrel_comparator": "coarse comparator",
     "kumrel_comparator_fine": "fine comparator",
     "kumrel_unit": "power unit",
+    "kumrel_unit_half": "half unit",
     "kumrel_clkbuf": "clock buffer",
 }
 
@@ -432,8 +433,9 @@ def describe_row(spec, points, section, path, values_path, bench_source):
     bench = spec["figure"].split(".")[0]
     source = bench_source.get(bench, (COMMAND_SOURCES.get(bench, "not built"), [], []))[0]
     unit = spec.get("unit", "")
-    entry = {"about": spec.get("about", spec["name"]), "limit": limit_text(spec), "unit": unit,
-             "source": source, "typical": typical_text(points, unit) if points else "not measured"}
+    entry = {"name": spec["name"], "about": spec.get("about", spec["name"]), "limit": limit_text(spec),
+             "unit": unit, "source": source,
+             "typical": typical_text(points, unit) if points else "not measured"}
     row_verdict(spec, section, path, entry)
     same_run(entry, points, spec["name"], values_path, path)
     return entry
@@ -472,6 +474,125 @@ def cell_tables(cell_configs, cells_folder):
             same_run(entry, points.get(spec["name"], []), spec["name"], values_path, report_path)
             rows.append(entry)
     return rows
+
+
+# RUNS OUTSIDE THE SIGN-OFF
+# Benches that no CI row runs (the comparator's and the ladder's) give the notes beside the rows.
+# Each is a `signoff sim` run: FOLDER/spec/BENCH/CORNER.../run.log holds the deck's "name = value"
+# lines.
+ECHO = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
+
+
+def bench_figures(folder, bench):
+    """{run folder's name: {figure: value}} of a signoff sim run of bench."""
+    base = os.path.join(folder, "spec", bench)
+    if not os.path.isdir(base):
+        raise DatasheetError(f"{folder}: no runs of bench {bench} (looked in {base})")
+    runs = {}
+    for name in sorted(os.listdir(base)):
+        figures = {}
+        for line in read_text(os.path.join(base, name, "run.log")).splitlines():
+            match = ECHO.fullmatch(line)
+            if match:
+                try:
+                    figures[match[1]] = float(match[2])
+                except ValueError:
+                    continue
+        runs[name] = figures
+    if not runs:
+        raise DatasheetError(f"{base}: no run folders")
+    return runs
+
+
+def run_figure(runs, run, name, folder):
+    if run not in runs:
+        raise DatasheetError(f"{folder}: no run {run} (runs: {', '.join(runs)})")
+    if name not in runs[run]:
+        raise DatasheetError(f"{folder}: run {run} printed no {name}")
+    return runs[run][name]
+
+
+def split_run(text, option):
+    """'FOLDER=what made it' of an option."""
+    folder, equals, said = text.partition("=")
+    if not equals or not folder or not said:
+        raise DatasheetError(f"{option} takes FOLDER=RUN, the folder and the run that made it: {text!r}")
+    return folder, said
+
+
+def rows_by_name(entries):
+    return {entry["name"]: entry for entry in entries if "name" in entry}
+
+
+def row_phrase(entry):
+    return f"{entry['state']}, worst {entry['worst']} at {entry['where']}" if entry["point"] else entry["state"]
+
+
+def static_error_notes(rows):
+    """The static error's rows together: the fixed loads, the trip hold and the ramp."""
+    names = ["static_error", "static_error_corners", "static_error_trip", "ramp"]
+    missing = [name for name in names if name not in rows]
+    if missing:
+        return [f"Not given: the configuration has no rows {', '.join(missing)}."]
+    fixed, corners, trip, ramp = (rows[name] for name in names)
+    return [
+        "Static error is held to 36 mV at 0.1, 2 and 10 mA, each watched for 1 us: at tt with mismatch",
+        f"over both VIN ends ({row_phrase(fixed)}) and at every corner at its own VIN with mismatch",
+        f"({row_phrase(corners)}). Between those loads the analog path alone carries the most just",
+        "under SAT's trip, reached from below; the steady deck finds each corner's own trip and holds",
+        f"95% of it at VIN 1.98 V, the worse end, with mismatch ({row_phrase(trip)}). The ramp row",
+        f"crosses every load from 0.1 to 10 mA in 3 us ({row_phrase(ramp)}).",
+    ]
+
+
+def quiescent_notes(rows, comparator):
+    """The quiescent row with MID idle, and the figure with MID clocked from the comparator bench."""
+    if "quiescent" not in rows:
+        return ["Not given: the configuration has no quiescent row."]
+    entry = rows["quiescent"]
+    lines = ["The quiescent row is measured with MID idle: at 0.1 mA SAT is low, and MID's clock is",
+             "gated with SAT, as the reference's comparison stage is clocked only with the register."]
+    if not comparator:
+        lines.append("The figure with MID clocked is not given: no comparator bench run was named.")
+        return lines
+    folder, said = comparator
+    runs = bench_figures(folder, "comparator")
+    mid = run_figure(runs, "tt", "ivin_1220_ua", folder)
+    if not entry["point"]:
+        lines.append(f"MID, clocked, draws {mid:.1f} uA ({said}); the row was not measured.")
+        return lines
+    total = entry["point"][0] + mid
+    lines += [f"Clocked, MID draws {mid:.1f} uA at tt (the coarse cell's VIN current at 200 MHz, 1.22 V",
+              f"common mode, comparator bench, {said}), so the quiescent current with all three",
+              f"comparators clocked is about {total:.1f} uA, an estimate by sum, against the row's",
+              f"{entry['worst']}."]
+    return lines
+
+
+def reference_notes(ladder):
+    """VREF's input current and the largest source impedance for 1 mV at every tap (ladder bench)."""
+    if not ladder:
+        return ["Not given: no ladder bench run was named."]
+    folder, said = ladder
+    runs = bench_figures(folder, "ladder")
+    current = max(run_figure(runs, run, "vref_input_ua", folder) for run in runs)
+    impedance = min(run_figure(runs, run, "vref_rmax_ohm", folder) for run in runs)
+    where = ", ".join(runs)
+    return [f"The reference must supply {current:.1f} uA into VREF and hold every tap within 1 mV with a",
+            f"source impedance of at most {impedance:.0f} ohm: the largest current and the smallest",
+            f"impedance over {where} ({said}, ladder bench, comparators clocked at 200 MHz). Every",
+            "bench drives VREF through 10 ohm."]
+
+
+def estimate_notes(path):
+    """The 3 sigma static error from the block benches' offsets: the summary line of its document."""
+    if not path:
+        return ["Not given: no estimate document was named."]
+    text = read_text(path)
+    lines = [line[len("Summary: "):] for line in text.splitlines() if line.startswith("Summary: ")]
+    if len(lines) != 1:
+        raise DatasheetError(f"{path}: {len(lines) or 'no'} 'Summary: ' lines, not one")
+    return [lines[0], f"(`{os.path.relpath(path, ROOT)}`; an estimate from block benches, not a row.)"]
 
 
 # DOCUMENT
@@ -619,6 +740,23 @@ def write(arguments):
             reason = reason[:1].upper() + reason[1:]
             add(f"- {escape(entry['about'])}: {entry['state']}. {escape(reason).rstrip('.')}.")
         add("")
+    rows = rows_by_name(entries + project_entries)
+    add("## Static error")
+    add("")
+    out.extend(static_error_notes(rows))
+    add("")
+    add("Three sigma of offset:")
+    out.extend(estimate_notes(arguments.estimate))
+    add("")
+    add("## Quiescent current")
+    add("")
+    out.extend(quiescent_notes(rows, split_run(arguments.comparator_run, "--comparator-run")
+                               if arguments.comparator_run else None))
+    add("")
+    add("## Reference")
+    add("")
+    out.extend(reference_notes(split_run(arguments.ladder_run, "--ladder-run") if arguments.ladder_run else None))
+    add("")
     if cells:
         add("## Drawn cells")
         add("")
@@ -690,6 +828,11 @@ def main():
                                         "(NAME/report.json and NAME/spec/values.csv)")
     parser.add_argument("--cell-config", nargs="*", default=[], help="the cell configurations")
     parser.add_argument("--plots", help="plots.txt of make datasheet-plots")
+    parser.add_argument("--comparator-run", help="FOLDER=RUN: a signoff sim run of the comparator bench "
+                                                 "at tt, for the quiescent current with MID clocked")
+    parser.add_argument("--ladder-run", help="FOLDER=RUN: a signoff sim run of the ladder bench, for the "
+                                             "reference's current and source impedance")
+    parser.add_argument("--estimate", help="the 3 sigma static-error estimate (make static-estimate)")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))
     arguments = parser.parse_args()
     if arguments.cell_config and not arguments.cells:

@@ -269,7 +269,8 @@ run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 is listed in `signoff/pending`.
 
 ```
-make            # builds the controller and prints the droop at tt, every clock phase, VIN 1.62 V
+make            # builds the controller and the layout, and prints the droop at tt, every clock
+                # phase, VIN 1.62 V
 make layout     # draws the five cells into build/layout/ with Magic
 make test       # what CI runs: controller build and synthesis, layout, measurement tests, and
                 # signoff run on every configuration in signoff/ with its CPU time
@@ -280,7 +281,14 @@ make ctrl-flow  # the controller through the stock OpenROAD flow, slow and fast 
 make model-studies    # the loop model's stability map, limit cycle, ITAE and static-error sweep
                       # at every corner, outside CI, into doc/model_*.md and doc/plots/
 make datasheet-plots  # the datasheet's curves and noise estimate, outside CI, into doc/plots/
-python3 tools/datasheet.py VALUES.csv --run "..."  # doc/datasheet.md from a run's spec/values.csv
+make static-estimate  # 3 sigma static error from the OTA's and HI's offsets, 30 samples a
+                      # corner, outside CI, into doc/static_error_estimate.md
+make reference        # the ladder bench at every corner: VREF's current and source impedance,
+                      # outside CI, into doc/reference.md
+python3 tools/datasheet.py build/signoff/kumrel/report.json --run "..." \
+    --cells DIR --cell-config signoff/kumrel_*.toml --plots build/datasheet/plots.txt \
+    --comparator-run DIR=RUN --ladder-run DIR=RUN --estimate doc/static_error_estimate.md
+                      # doc/datasheet.md from a sign-off run's report.json and values
 ```
 
 `.ci/run` installs what it needs, runs `make test`, then prints `signoff/pending` and its own run
@@ -293,11 +301,12 @@ count from the cores it may use). While designing, one bench runs at one corner 
 | Block | File | Layout | What it is |
 |---|---|---|---|
 | OTA | `circuits/kumrel_ota.spice` | `layout/kumrel_ota.tcl` | nfet_01v8 pair W 20 L 1 (common centroid) with a PMOS mirror load of L 0.25 (7:5, interdigitated), 30 uA tail from six units of the 5 uA bias mirror; gain set near 21 dB by a res_high_po from OUT to the mirror's diode node; OBAL from a replica leg that tracks the balanced output |
-| Shunt buffer | `circuits/kumrel_buffer.spice` | `layout/kumrel_buffer.tcl` | degenerated lvt pair (4:1) on a 20 uA tail from VBN compares OTA OUT with OBAL; a PMOS fold and a 1:13 NMOS mirror pull the share from VG's diode; start-up sinks from VBN; SAT from a share copy against a one-finger replica of a power unit, whose drain a cascode holds at VREG, enabled only while the share is high |
+| Shunt buffer | `circuits/kumrel_buffer.spice` | `layout/kumrel_buffer.tcl` | degenerated lvt pair (4:1) on a 20 uA tail from VBN compares OTA OUT with OBAL; a PMOS fold and a 1:13 NMOS mirror pull the share from VG's diode; start-up sinks from VBN; SAT from a share copy against a one-finger replica of a power unit, whose drain a cascode holds at VREG, mirrored 0.25:1 so SAT trips above 1.1 x (half a unit + minimum share), enabled only while the share is high |
 | Analog power device | `circuits/kumrel_passa.spice` | `layout/kumrel_passa.tcl` | pfet W 192 L 0.3 (32 fingers of 6 um), 16 times the buffer's diode finger |
 | Ladder | `circuits/kumrel_ladder.spice` | schematic | 65 res_high_po segments of 20 mV from VREF with end dummies, 60 pF on T122, 40 pF on T120 and T114, T120F through 50 um of res_high_po_0p35 into 2 pF |
 | Comparators | `circuits/kumrel_comparator.spice`, `circuits/kumrel_comparator_fine.spice` | `layout/kumrel_comparator.tcl`, `layout/kumrel_comparator_fine.tcl` (shared procedures in `layout/strongarm.tcl`) | StrongARM on an nfet_01v8 pair (cross-quad and ABBA) with a delayed tail clock, two inverters a side and a NAND SR latch; 3.2 um2 pair for LO and MID, 8 um2 for HI |
 | Power unit | `circuits/kumrel_unit.spice` | schematic | pfet W 11 L 0.15 from VIN to VREG, driven by an inverter from VIN |
+| Half unit | `circuits/kumrel_unit_half.spice` | schematic | half the power unit's fingers (pfet W 5.5 L 0.15, five of 1.1 um) with its own inverter; the register's finest step, which SAT adds and HI sheds |
 | Clock buffer | `circuits/kumrel_clkbuf.spice` | schematic | two inverters from the bench clock to LO, HI and the controller; a latch (transparent while CLK is low) and an AND gate give MID its clock only while SAT is high |
 | Controller | `rtl/kumrel_ctrl.sv` | `flow/` (stock OpenROAD flow, sky130_fd_sc_hd) | two-flop SAT synchroniser, gated-clock thermometer register, in ngspice through `d_cosim` and Verilator with the routed clock-to-en delay |
 

@@ -382,9 +382,10 @@ of 5d66ee5), and in CI (README, results table).
   after them, took 224.4 core-minutes for the same work.
 - **Steady loads, third pass (the half unit).** The ramp down from 10 to 2 mA takes 0.4 us
   instead of 0.2 us (see "Release after the half unit"): the last shed then came 153 ns after
-  the ramp at ss_cold, and the 2 mA window held no shift and 0.26 mV of ripple; at ss_hot the last
-  unit after the ramp to 10 mA moved 263 ns after it, inside the 0.3 us to settle (nominal steady
-  runs while designing). The deck is 4.4 us.
+  the ramp at ss_cold, and the 2 mA window held no shift and 0.26 mV of ripple. Near 10 mA the
+  count now climbs by SAT's half-unit adds, one in 8 cycles: at ss_hot the last came 263 ns after
+  the ramp, 37 ns inside the 0.3 us to settle (nominal steady runs while designing), so 10 mA now
+  gets 0.45 us. The deck is 4.55 us.
 - **The trip hold in every steady run, rejected.** Holding 95% of the trip inside each of the 23
   steady runs, with its own 0.2 us ramp, 0.2 us to settle and 1 us watched, made the deck 5.8 us:
   330 to 377 s a run at tt, ss_cold and ff_hot (seven runs sharing the eight cores), against

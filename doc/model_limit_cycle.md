@@ -5,13 +5,13 @@ counts, so it cycles. We hold 2 mA for 2 us and read the last 1 us: the amplitud
 VREG's peak-to-peak and the period is the mean spacing of its upward crossings of its
 own mean. The hybrid keeps the analog path; the digital-only case drops it.
 
-Parameters: `tests/cases/model_params_tt.json`, written by `python3 model/fit.py` (bench `model`, corner tt, VIN 1.62 V, tree ea7661b-dirty).
+Parameters: `tests/cases/model_params_tt.json`, written by `python3 model/fit.py` (bench `model`, corner tt, VIN 1.62 V, tree 26de77b).
 Command: `make model-limit-cycle`.
 
 | Case | Amplitude (mV) | Period (ns) | Register moves a microsecond |
 |---|---|---|---|
-| hybrid, no dead zone | 70.06 | 70.0 | 112 |
-| digital only, no dead zone | 222.61 | 160.0 | 86 |
+| hybrid, no dead zone | 86.46 | 97.5 | 91 |
+| digital only, no dead zone | 211.81 | 205.0 | 87 |
 
 The plot shows the first 200 ns of the window.
 

@@ -1,0 +1,1 @@
+# Static-error estimate, written for this test, with no summary line
