@@ -167,6 +167,15 @@ crossings: rtl
 	python3 tools/crossings_table.py crossings/kumrel_crossings.toml $(BUILD)/crossings/spec/values.csv doc/crossings.md \
 		--tree "$$(git describe --always --dirty)" && exit $$status
 
+# REFERENCE (outside CI; design review U5)
+# The ladder bench at the five corners: VREF's input current and the largest source impedance that
+# keeps every tap within 1 mV, for the datasheet's requirement on the reference
+# (tools/datasheet.py --ladder-run build/reference=RUN). About 11 minutes a run, too long for CI.
+.PHONY: reference
+reference: $(CIRCUIT)
+	signoff sim signoff/kumrel.toml ladder --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 \
+		--out $(BUILD)/reference
+
 # SWEEP ACROSS ONE UNIT STEP (outside CI; design review R1)
 # 8.5 to 10 mA in 4 us at the slow corners (VIN 1.62 V), where a saturated share would park VREG
 .PHONY: sweep

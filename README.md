@@ -284,7 +284,7 @@ make datasheet-plots  # the datasheet's curves and noise estimate, outside CI, i
 make static-estimate  # 3 sigma static error from the OTA's and HI's offsets, 30 samples a
                       # corner, outside CI, into doc/static_error_estimate.md
 make reference        # the ladder bench at every corner: VREF's current and source impedance,
-                      # outside CI, into doc/reference.md
+                      # outside CI, into build/reference for the datasheet
 python3 tools/datasheet.py build/signoff/kumrel/report.json --run "..." \
     --cells DIR --cell-config signoff/kumrel_*.toml --plots build/datasheet/plots.txt \
     --comparator-run DIR=RUN --ladder-run DIR=RUN --estimate doc/static_error_estimate.md

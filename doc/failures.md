@@ -266,6 +266,58 @@ of 5d66ee5), and in CI (README, results table).
   still held 5 shifts and 42.8 mV of static error (nominal steady run at ss_cold while designing).
   See "CI time", "Steady loads, third pass". A faster release that keeps C2 is the next work's.
 
+## Corner crossings: the buffer's range
+
+The three crossing misses of `make crossings` (`doc/crossings.md`) share a cause: OBAL follows the
+OTA's replica resistor, so it sits at 1.756 V at ff, 125 C, 1.98 V with high resistors (1.643 V
+with low) and at 0.810 V at ss, -40 C, 1.62 V with low resistors (0.891 V with high). Figures from
+the loop, buffer and start-up benches at those crossings (`signoff sim
+crossings/kumrel_crossings.toml BENCH --corner C`, schematics) and on the five corners with the
+extracted buffer (`signoff sim signoff/kumrel.toml loop` and `buffer`), while designing.
+
+- **ff_hot_rchigh: no loop at 40 uA, start-up 2355 ns (open).** OTA OUT may rise to 100 mV under VIN,
+  about 0.12 V above OBAL there, but the share comes down to 44 uA (40 uA and the off units'
+  leakage) only 0.181 V above OBAL. At zero load OUT rails about 0.21 V above OBAL, the OBAL leg
+  (0.16 uA) still exceeds the 0.14 uA bleed, so the mirror never turns off and the share follows
+  VREG as it creeps up on the decoupling: the start-up bias was still moving at 2355 ns.
+  1. IN side 16 fingers and the NMOS mirror 1:15: the crossing met, but ff_cold fell to 51
+     degrees on schematics. Not kept.
+  2. RA and RB each three in parallel (their ratio kept) and an 8-finger IN side: every crossing
+     point met, but ff_cold 49.2 degrees at 1.5 mA and 49.0 at the trip on schematics, and four
+     more resistors to draw. Not kept.
+  3. IN side XMA at L 0.15 instead of 0.25: its drain sits at VIN, and barrier lowering lowers its
+     threshold most at ff, 125 C, 1.98 V, so the 40 uA share moves from 0.181 to 0.057 V above
+     OBAL there (6 mV at ss_cold_rclow). At the crossing 63.3 to 69.6 degrees from 40 uA to
+     1.5 mA and a start-up of 265 ns; on the five corners, extracted, SAT trip margin 1.155 to
+     1.373, full-share margin 1.96 to 5.04, start-up 283 to 609 ns, phase margin 52.6 to 64.2
+     degrees at 40 uA (ff_cold, 52.0 before), 53.8 to 64.3 at the trip, 71.7 to 81.6 at 95% of
+     the full share; the buffer's configuration, drawn with a poly bar over the gate heads
+     (under L 0.185 the kit's generator spreads the fingers so that they break poly spacing),
+     ended SIGNOFF PASS. But the whole circuit lost the static error at the trip: the loop's full
+     share at ff_hot, 1.98 V, fell from 3.73 to 3.08 mA, and with trip = 1 the steady deck held
+     VREG 31.5 mV low at 1.40 mA there, against 16.7 mV with L 0.25 (nominal), too close to
+     36 mV for mismatch; the SAT trip margin fell to 1.064 in a mismatch sample at ss_cold,
+     1.62 V. Not kept.
+  The two rows stay in `signoff/pending` with these attempts.
+- **ss_cold_rclow: no loop at 1.5 mA (open).** There is no operating point: the loop's most
+  share is 1.449 mA at VREG 1.14 V (1.464 mA at 1.10 V). The OBAL-side device needs 0.736 V of
+  VGS and 40 mV across RB, which leaves its tail node at 34 mV against 81 mV of saturation, so
+  the tail carries 10.0 of its 20 uA; VG falls to 0.31 V, and the NMOS mirror nears triode.
+  1. NMOS mirror 13 to 15 fingers: 80.8 degrees at 1.5 mA there (full share 1.655 mA), but
+     ff_hot_rchigh then missed at 150 uA too, and ff_cold lost about 5 degrees on schematics
+     (53.8 against 59.0 at 40 uA). Not kept.
+  2. The parallel degeneration and 8-finger IN side of attempt 2 above: 73.3 degrees at 1.5 mA
+     (full share 1.77 mA), with the ff_cold losses above. Not kept.
+  3. OBAL side two fingers (W 4) with the IN side at L 0.15 (which alone costs the trip's static
+     error, above): every crossing point met, at least
+     65.3 degrees, 76.5 at 1.5 mA (full share 1.73 mA), ff_cold and tt 1 to 2 degrees lower on
+     schematics. Not kept: the layout script has one free second-metal track over the OBAL
+     device, which would have to carry both the fold and the source_bal contacts, and the
+     source_bal track would cross the second fold via. A rework of the buffer's layout would
+     let it in; not extracted.
+  Its root is OBAL's resistor dependence in the OTA's replica, which a fix there would remove
+  for all three crossings. The row stays in `signoff/pending` with its best figure.
+
 ## CI time
 
 - **Step size.** The droop deck at tt, VIN 1.62 V, phase 0 took 97 s of CPU with `tran 50p` and
