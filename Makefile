@@ -176,6 +176,27 @@ reference: $(CIRCUIT)
 	signoff sim signoff/kumrel.toml ladder --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 \
 		--out $(BUILD)/reference
 
+# STATIC-ERROR ESTIMATE FROM BLOCK BENCHES (outside CI; design review U1)
+# The OTA's offset, 30 fixed-seed mismatch samples at every corner, and HI's (the fine comparator's)
+# at tt and the two corners of the extreme steady errors (the comparator bench runs both cells, about
+# 80 s a sample extracted), into build/static_estimate; then doc/static_error_estimate.md, an
+# estimate and not a row. The
+# steady bench's nominal worst low and high side per corner (mV, from a --samples 0 run) are given as
+# STEADY_NOMINAL="--nominal tt=LOW,HIGH --nominal ss_cold=LOW,HIGH ..." and STEADY_SOURCE="where from"
+STATIC_RUNS := $(BUILD)/static_estimate
+STATIC_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+STATIC_OTA := signoff sim signoff/kumrel.toml ota --corner $(STATIC_CORNERS) --samples 30 -j 3 --out $(STATIC_RUNS)/ota
+STATIC_COMPARATOR := signoff sim signoff/kumrel.toml comparator --corner tt,ss_cold,ff_hot --samples 30 -j 3 \
+	--out $(STATIC_RUNS)/comparator
+STEADY_NOMINAL ?=
+STEADY_SOURCE ?=
+.PHONY: static-estimate
+static-estimate: layout
+	status=0; $(STATIC_OTA) || status=1; $(STATIC_COMPARATOR) || status=1; \
+	python3 tools/offset_estimate.py --ota $(STATIC_RUNS)/ota --comparator $(STATIC_RUNS)/comparator \
+		$(STEADY_NOMINAL) --nominal-source "$(STEADY_SOURCE)" --command "$(STATIC_OTA)" \
+		--command "$(STATIC_COMPARATOR)" --output doc/static_error_estimate.md && exit $$status
+
 # SWEEP ACROSS ONE UNIT STEP (outside CI; design review R1)
 # 8.5 to 10 mA in 4 us at the slow corners (VIN 1.62 V), where a saturated share would park VREG
 .PHONY: sweep

@@ -1,4 +1,5 @@
-* kumrel_ladder tap error and kickback with the three comparators clocked at 200 MHz
+* kumrel_ladder tap error and kickback with the three comparators clocked at 200 MHz; VREF's
+* input current and the source impedance that keeps every tap within 1 mV (review U5)
 
 * PARAMETERS
 .param period = 5n
@@ -6,7 +7,8 @@
 .param vvreg = 1.2
 
 * FORCE
-* Reference and supply from the bench
+* Reference and supply from the bench; RVREF is the reference's source impedance, 10 ohm for
+* every figure but the impedance check below
 VVREF vref_s 0 {vref}
 RVREF vref_s vref 10
 VVIN vin 0 {vdd}
@@ -44,6 +46,40 @@ XCOTA t120f 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 set taps = ( t122 t120 t114 )
 set ideal = ( 1.22 1.20 1.14 )
 set levels = ( 1200 1140 1220 )
+
+* VREF source impedance, DC part: two operating points (clock low, comparator inputs idle) at
+* RVREF 10 and 110 ohm give each tap's shift per ohm at the string's DC current. 110 ohm is near
+* the answer, since the string's 88 kOhm bends the shift (1% less a ohm at 1 kOhm). T120F is
+* included: no DC current, so it follows T120. Tap values are kept as mV from the ideal, since
+* $& passes six digits.
+set alltaps = ( t122 t120 t114 t120f )
+set allideal = ( 1.22 1.20 1.14 1.20 )
+op
+let iop = -i(VVREF)
+set iop = "$&iop"
+set v10 = ( )
+set n = 1
+foreach tap $alltaps
+  let x = (v($tap) - $allideal[$n]) * 1e3
+  set v10 = ( $v10 "$&x" )
+  let nn = $n + 1
+  set n = "$&nn"
+end
+alter RVREF = 110
+op
+set dcslope = 0
+set n = 1
+foreach tap $alltaps
+  let s = abs($v10[$n] - (v($tap) - $allideal[$n]) * 1e3) * 1e-3 / 100
+  if s gt $dcslope
+    set dcslope = "$&s"
+  end
+  let nn = $n + 1
+  set n = "$&nn"
+end
+alter RVREF = 10
+
+set vref_ua = 0
 set k = 1
 foreach vr 1.2 1.14 1.22
   alterparam vvreg = $vr
@@ -67,6 +103,9 @@ foreach vr 1.2 1.14 1.22
   meas tran iref avg i(VVREF) from=$tf to=$ts
   let istring_ua = -iref * 1e6
   echo istring_$levels[$k]_ua = $&istring_ua
+  if istring_ua gt $vref_ua
+    set vref_ua = "$&istring_ua"
+  end
 
   set n = 1
   foreach tap $taps
@@ -103,5 +142,19 @@ foreach vr 1.2 1.14 1.22
   let kk = $k + 1
   set k = "$&kk"
 end
+
+* VREF input current: the worst string current of the three levels
+echo vref_input_ua = $vref_ua
+
+* Largest VREF source impedance for 1 mV at every tap, counted from an ideal source. The
+* comparator inputs are gates, so once clocked VREF's mean current is still the string's; the
+* kickback adds ripple, which a source impedance hardly changes (each tap's charge comes from
+* its 40 to 60 pF, refilled through about 5 kOhm of string). So the mean shift per ohm is the
+* DC one scaled by the clocked mean current (istring, the kickback's rectified part included).
+* This saves a second set of transients: run at 110 ohm, they gave the same shift per ohm to
+* 0.2%, in the taps' means and at the sampling instant (tt, ss_cold, all three levels).
+let rshift = $dcslope * $vref_ua / $iop * 1e-6
+let vref_rmax_ohm = 1e-3 / rshift
+echo vref_rmax_ohm = $&vref_rmax_ohm
 .endc
 .end
