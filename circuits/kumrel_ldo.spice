@@ -22,8 +22,9 @@ XCKPIN VSS clk_int VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.2
 * CONTROLLER
 * Bridges switch at VIN/2. The 2.5 ns output delay is the controller's clock-to-en path (R6):
 * the routed controller (make ctrl-flow, stock OpenROAD flow, 5% derate) gives CLK fall to en
-* 2.05 to 2.46 ns at the slow Liberty corner and 0.73 to 0.90 ns at the fast one. The deck cannot
-* tell the process corner, so every corner takes the slow figure, the one that binds the droop.
+* 2.10 to 2.54 ns at the slow Liberty corner and 0.74 to 0.93 ns at the fast one; with the output
+* bridge's 100 ps edge, en crosses VIN/2 2.55 ns after CLK falls. The deck cannot tell the
+* process corner, so every corner takes the slow figure, the one that binds the droop.
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 .model ctrl d_cosim simulation="$ROOT/build/kumrel_ctrl.so" delay=2.5n

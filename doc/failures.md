@@ -491,6 +491,21 @@ extracted buffer (`signoff sim signoff/kumrel.toml loop` and `buffer`), while de
   (d_cosim delay 2.5 ns and the 1 ps input bridge, `circuits/kumrel_ldo.spice`), more than the
   routed 2.05 to 2.46 ns, and every whole-circuit bench runs with it (`budget:ctrl_delay` keeps
   the gap to the droop budget's 1 ns open).
+- **The half unit's rules against the slow corner.** The register with the half unit, as first
+  written (one priority chain: LO, then HI, then SAT with MID, each step's conditions after the
+  flag), passed the controller bench but missed setup by 1.27 ns at the slow corner (`make
+  ctrl-flow`, path HI to en[1]): the flags, which arrive 1 ns after CLK rises, went through the
+  whole chain and the shift select's buffers before the register's 0.37 ns setup at CLK fall.
+  Three trials, each with the controller bench at 0 failures and the reset test at 0 unknowns:
+  the steps computed from the state with the flags last gave -0.09 ns (the enable latch's
+  gating check: HI through a four-input NOR and a NAND into the latch); the register's own
+  terms of the gate enable kept as one net gave -0.29 ns (MID's SAT hold then led the chain into
+  en); the next state under each flag formed from the state alone, in kept nets, with LO, HI and
+  MID only selecting among them (`rtl/kumrel_ctrl.sv`, "Timing"), gave +0.050 ns of setup slack
+  at the slow corner and +0.224 ns of hold at the fast one, with no routing DRC or antenna
+  violation. CLK fall to en is then 2.10 to 2.54 ns at the slow corner (was 2.05 to 2.46), under
+  the co-simulation's 2.5 ns delay plus half its bridge's 100 ps edge. The 0.05 ns is thin: a
+  change of the controller must run `make ctrl-flow` before anything else.
 
 ## Loop model
 
