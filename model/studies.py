@@ -189,6 +189,11 @@ def corner_files(folder, vdd):
     return found
 
 
+def trees_line(trees):
+    """Which trees the model bench ran on, from each parameter file's generated_by."""
+    return "Parameter files written on tree " + (", ".join(sorted(trees)) if trees else "(none read)") + "."
+
+
 def itae_study(folder):
     lines = ["# Loop model: ITAE of the specified step at every corner", "",
              "The 0.2 to 5 mA step in 1 ns at VIN 1.62 V, at each clock phase, on the model",
@@ -199,7 +204,7 @@ def itae_study(folder):
              "`signoff sim signoff/kumrel.toml model` at the five corners, VIN 1.62 V).", "",
              "| Corner | Phase | Droop (mV) | Recovery (ns) | Settling (ns) | Zone exits | ITAE (V ns^2) |",
              "|---|---|---|---|---|---|---|"]
-    failures, worst = [], {}
+    failures, worst, trees = [], {}, set()
     for corner, path in corner_files(folder, 1.62).items():
         if path is None:
             failures.append(f"{corner}: no model_params.json from the model bench")
@@ -207,6 +212,7 @@ def itae_study(folder):
             continue
         try:
             parameters = kumrel.load_parameters(path)
+            trees.add(parameters.get("generated_by", {}).get("tree", "?"))
             for phase in PHASES:
                 values = dict(kumrel.droop_figures(parameters, phase))
                 worst[corner] = max(worst.get(corner, 0), values["itae"])
@@ -224,7 +230,7 @@ def itae_study(folder):
     axis.set_title("Specified step, VIN 1.62 V, model")
     figure.tight_layout()
     plot = save(figure, "itae")
-    lines += ["", f"![ITAE by corner]({plot})", ""]
+    lines += ["", trees_line(trees), "", f"![ITAE by corner]({plot})", ""]
     lines += ["Failures: " + ("none." if not failures else "")] + [f"- {failure}" for failure in failures]
     write("itae", "\n".join(lines) + "\n")
     return not failures
@@ -286,7 +292,7 @@ def static_study(folder):
              "`signoff sim signoff/kumrel.toml model` at the five corners and both VIN ends).", "",
              "| Corner | VIN (V) | Static error (mV) | C1 trip / full | C2 exits, saturated holds | C3 lowest dip (V) | State |",
              "|---|---|---|---|---|---|---|"]
-    failures = []
+    failures, trees = [], set()
     plt = plot_module()
     figure, axis = plt.subplots(figsize=(5.5, 3.2))
     for vdd in (1.62, 1.98):
@@ -297,6 +303,7 @@ def static_study(folder):
                 continue
             try:
                 parameters = kumrel.load_parameters(path)
+                trees.add(parameters.get("generated_by", {}).get("tree", "?"))
                 loop = kumrel.Loop(parameters, time_step=SWEEP_STEP)
                 load, vreg, share, units, _ = load_sweep(loop)
                 error = float(np.max(np.abs(vreg - 1.2)))
@@ -330,7 +337,7 @@ def static_study(folder):
     axis.legend(fontsize=5, ncol=2)
     figure.tight_layout()
     plot = save(figure, "static_error")
-    lines += ["", f"![Static error]({plot})", ""]
+    lines += ["", trees_line(trees), "", f"![Static error]({plot})", ""]
     lines += ["Failures: " + ("none." if not failures else "")] + [f"- {failure}" for failure in failures]
     write("static_error", "\n".join(lines) + "\n")
     return not failures
