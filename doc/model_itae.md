@@ -31,6 +31,8 @@ Command: `make model-itae` (parameters from `build/model_corners`, written by
 | ff_hot | 0.5 | 109.6 | 35.7 | 108.2 | 2 | 234.2 |
 | ff_hot | 0.75 | 104.9 | 33.8 | 44.7 | 1 | 74.4 |
 
+Parameter files written on tree 8c2d6bd.
+
 ![ITAE by corner](plots/model_itae.png)
 
 Failures: none.

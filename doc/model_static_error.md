@@ -29,6 +29,8 @@ Command: `make model-static` (parameters from `build/model_corners`, written by
 | ff_cold | 1.98 | 21.2 | 1.396 / 2.328 | 2, 0 | 1.1860 | met |
 | ff_hot | 1.98 | 20.9 | 1.381 / 2.385 | 2, 0 | 1.1815 | met |
 
+Parameter files written on tree 8c2d6bd.
+
 ![Static error](plots/model_static_error.png)
 
 Failures: none.
