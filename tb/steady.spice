@@ -12,10 +12,11 @@
 * 0.1 us after the operating point, the controller out of reset at 20 ns. The load then ramps to
 * 10 mA in 0.3 us, so SAT and LO add the units from below (the case of the SAT and HI limit cycle,
 * C1), and down to 2 mA, reached from above, so units are shed on HI (the high side of the static
-* error, S1); 2 mA from below is crossed by the ramp bench. 10 mA is held 1.45 us and 2 mA 1.3 us,
+* error, S1); 2 mA from below is crossed by the ramp bench. 10 mA is held 1.65 us and 2 mA 1.3 us,
 * and the last 1 us of each watched. Near 10 mA the count climbs by SAT's half-unit adds, one in
-* 8 cycles (40 ns): at ss_hot the last came 263 ns after the ramp, so 10 mA gets 0.45 us to
-* settle, about four adds more than that. The ramp down takes 0.4 us: HI sheds half a unit in
+* 8 cycles (40 ns), the last once the analog share has crept up to SAT's trip: at ss_hot it came
+* 263 ns after the ramp at nominal and 483 ns after it in mismatch sample 1 (the CI run of
+* 5f52449, where 0.45 us to settle put it inside the window), so 10 mA gets 0.65 us to settle. The ramp down takes 0.4 us: HI sheds half a unit in
 * three edges, 23 sheds from 14 units to 2.5 at ss_cold, and in 0.2 us the load outran them
 * (VREG 1.485 V, every unit shed, LO adding back, settled 0.5 us after the ramp; doc/failures.md,
 * "Steady loads, third pass"). In the 23 runs of the CI run of bd4b636, with whole-unit sheds,
@@ -34,7 +35,7 @@
 .param trip_fraction = 0.95
 .csparam trip_fraction = {trip_fraction}
 .param thold = 1.3u
-.param thold_high = 1.45u
+.param thold_high = 1.65u
 * the load's corners: t1 end of the first level, t2 end of the first ramp, l2 the second level,
 * held to t3, then a ramp to l4 by t4, held to tstop
 .param t1 = {trip > 0 ? 0.1u : 1.1u}

@@ -25,6 +25,17 @@ def test_core_minutes_summed_per_bench(tmp_path):
     assert lines[-1] == "| all | | | 3.5 |"
 
 
+def test_command_bench_counted_from_its_command_log(tmp_path):
+    folder = tmp_path / "kumrel" / "spec" / "ctrl_bench" / "tt"
+    folder.mkdir(parents=True)
+    for name, stamp in (("command.log.cmd", 100), ("command.log", 190)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (stamp, stamp))
+    result = run_tool("bench_time.py", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert "| kumrel | ctrl_bench | 1 | 1.5 |" in result.stdout.splitlines()
+
+
 def test_run_without_its_log_is_refused(tmp_path):
     make_run(tmp_path / "kumrel" / "spec" / "steady" / "tt_1", 1000, 1120)
     folder = tmp_path / "kumrel" / "spec" / "steady" / "tt_2"
@@ -32,7 +43,7 @@ def test_run_without_its_log_is_refused(tmp_path):
     (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
     result = run_tool("bench_time.py", str(tmp_path))
     assert result.returncode != 0
-    assert "lacks run.log.cmd or run.log" in result.stderr
+    assert "lacks run.log.cmd and run.log" in result.stderr
 
 
 def test_folder_without_runs_is_refused(tmp_path):

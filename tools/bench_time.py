@@ -2,7 +2,8 @@
 """Core-minutes per bench of a finished signoff run, for the README's simulation-time table.
 
 Each run folder that signoff writes (build/signoff/CONFIG/spec/BENCH/RUN/) holds run.log.cmd,
-written as the run starts, and run.log, last written as it ends. A run is one ngspice thread (or
+written as the run starts, and run.log, last written as it ends (a command bench's, command.log.cmd
+and command.log). A run is one ngspice thread (or
 one command), so the time between the two is about that run's CPU time; the sum over a bench's
 runs is its core-minutes. Cell configurations' DRC, LVS and extraction are not in spec/ and are
 counted only in the total that `make test` prints.
@@ -18,10 +19,14 @@ import sys
 
 
 def run_seconds(folder):
-    command = folder / "run.log.cmd"
-    log = folder / "run.log"
-    if not command.is_file() or not log.is_file():
-        raise SystemExit(f"bench_time: {folder} lacks run.log.cmd or run.log")
+    for name in ("run.log", "command.log"):
+        command = folder / f"{name}.cmd"
+        log = folder / name
+        if command.is_file() and log.is_file():
+            break
+    else:
+        raise SystemExit(f"bench_time: {folder} lacks run.log.cmd and run.log (or command.log.cmd and "
+                         "command.log)")
     seconds = log.stat().st_mtime - command.stat().st_mtime
     if seconds < 0:
         raise SystemExit(f"bench_time: {folder}: run.log is older than run.log.cmd")
