@@ -55,80 +55,97 @@ and MID, which the controller reads only together with SAT, is clocked only whil
 The datasheet, with every row's source, the noise estimate and the main curves, is `doc/datasheet.md`.
 
 Every figure below is from transistor-level ngspice with the OTA, the shunt buffer, PASSA and both
-comparator cells simulated from their C-only extraction and the ladder, the power unit and the
-clock buffer from their schematics (signoff's own table says "on the schematic" while any of the
-cells has no layout), from the CI runs of `.ci/run` on clean clones of commits `19f5c1c`,
-`d2b3e75`, `0a00551`, `04f99b0`, `c21e5ad`, `62e0c30` (these two on two cores) and `174015f`
-(the same circuits and benches, signoff 1.6c, 2026-12-22 and 23; every figure of the
-whole-circuit configuration equal in all seven), in which that configuration ended SIGNOFF OPEN (all
-that failed is in `signoff/pending`), unless the row says otherwise. The datasheet lists every row
-with its typical and worst figures and its source. Corners are tt (1.8 V, 27 C), ss at 1.62 V
-cold (-40 C) and hot (125 C), and ff at 1.98 V cold and hot; mismatch rows draw fixed-seed
-samples.
+comparator cells simulated from their C-only extraction and the ladder, the power units and the
+clock buffer from their schematics (signoff's own table says "on the schematic" while any cell
+has no layout), from the CI run of `.ci/run` on a clean clone of `5f52449` on two cores
+(`taskset -c 0,1`-style, signoff 1.6c, 2026-12-23), unless the row says otherwise. In that run
+the five cell configurations ended SIGNOFF PASS and the whole circuit SIGNOFF FAIL: 25 of 27
+rows met, and the two steady rows missed in one mismatch sample at ss_hot, where the last of
+SAT's half-unit adds after the ramp to 10 mA came 33 ns inside the 10 mA window (one shift,
+6.67 mV of ripple; `doc/failures.md`, "The last SAT add inside the 10 mA window"). `dedc5f7`
+holds 10 mA 0.2 us longer before its window; its steady runs at ss_hot, three samples, are in
+the closing figures below, and its CI run is the one this work ends on. Corners are tt (1.8 V,
+27 C), ss at 1.62 V cold (-40 C) and hot (125 C), and ff at 1.98 V cold and hot; mismatch rows
+draw fixed-seed samples.
 
-| Row | Limit | Worst | Where | State |
+| Row | Limit | Worst | Where | State (CI run of 5f52449) |
 |---|---|---|---|---|
 | Droop at tt, VIN 1.62 V, every clock phase | <= 300 mV | 117.7 mV | tt phase=0.25 | met |
 | Droop at every corner, VIN 1.62 V | <= 300 mV | 160.6 mV | ss_cold phase=0.25 | met (stretch 200 met) |
-| Recovery above 1.14 V (last crossing), both VIN ends | <= 150 ns | 58.4 ns | ss_cold phase=0.25 vdd=1.62 | met |
-| Settling within 12 mV of the final value, both VIN ends | <= 600 ns | 157.2 ns | ss_cold phase=0.25 vdd=1.62 | met |
-| Static error, tt, both VIN ends, 4 samples | <= 36 mV | 13.62 mV | tt vdd=1.62 sample 2 | met |
-| Controller shifts in 1 us of steady state, every corner, 3 samples | 0 | 0 | every run | met |
-| VREG ripple in 1 us of steady state, every corner, 3 samples | <= 5 mV | 0.431 mV | ss_hot sample 1 | met |
-| Phase margin, 40 uA to 1.5 mA of analog share | >= 50 deg | 51.98 deg | ff_cold, 40 uA | met |
-| Buffer start-up from zero load | <= 1000 ns | 610.5 ns | ss_cold | met |
-| Quiescent current at 0.1 mA, tt | <= 200 uA | 181.9 uA | tt | met |
-| PSR at 1 MHz and 5 mA, stretch | >= 12 dB | 12.71 dB | ss_cold | met |
-| Model droop at tt, VIN 1.62 V, every clock phase (loop model) | <= 300 mV | 121.3 mV | tt phase=0.25 | met |
-| Model against the transistors' droop at tt (goal `model_droop_error`, worst figures) | <= 15% | 3.06% | tt | met |
-| Controller bench against the model: failed checks | 0 | 0 | 6 traces, 1238 cycles | met |
+| Recovery above 1.14 V (last crossing), both VIN ends | <= 150 ns | 58.4 ns | ss_cold phase=0.25 | met |
+| Settling within 12 mV of the final value, both VIN ends | <= 600 ns | 215.5 ns | ss_cold phase=0.25 | met |
+| Static error at 0.1, 2 and 10 mA, tt, both VIN ends, 4 samples | <= 36 mV | 15.0 mV | tt vdd=1.62 sample 2 | met |
+| Static error at 0.1, 2 and 10 mA, every corner, 3 samples (project row) | <= 36 mV | 17.7 mV | ff_hot sample 3 | met |
+| Static error at 95% of the corner's own SAT trip, from below, VIN 1.98 V, 2 samples (project row `static_error_trip`) | <= 36 mV | 23.1 mV | ff_hot sample 2 | met (aim 27 low, 29 high: met) |
+| Error on the 0.1 to 10 mA ramp in 3 us (project row) | <= 36 mV | 20.4 mV | ff_hot | met |
+| Controller shifts in 1 us of steady state, every corner, 3 samples | 0 | 1 | ss_hot sample 1 | missed (deck mended in dedc5f7) |
+| VREG ripple in 1 us of steady state, every corner, 3 samples | <= 5 mV | 6.67 mV | ss_hot sample 1 | missed (the same shift) |
+| Shifts, ripple and units on at 95% of the trip (project rows) | 0, <= 5 mV, 0 | 0, 0.37 mV, 0 | | met |
+| Phase margin, 40 uA to 1.5 mA of analog share | >= 50 deg | 52.0 deg | ff_cold, 40 uA | met |
+| Phase margin at each corner's own SAT trip (project row) | >= 50 deg | 52.8 deg | ff_cold | met |
+| Phase margin at 95% of each corner's full share (project row) | >= 50 deg | 78.0 deg | ff_hot | met |
+| SAT trip over 1.1 x (half unit + minimum share), both VIN ends, 3 samples (project row) | >= 1 | 1.120 | ss_cold vdd=1.62 sample 1 | met |
+| Full share over 1.1 x the SAT trip, both VIN ends, 3 samples (project row) | >= 1 | 1.767 | ff_cold vdd=1.98 sample 3 | met |
+| Buffer start-up from zero load | <= 1000 ns | 608.9 ns | ss_cold | met |
+| Quiescent current at 0.1 mA, tt, MID idle | <= 200 uA | 181.9 uA | tt | met |
+| PSR at 1 MHz and 5 mA, stretch | >= 12 dB | 10.76 dB | ss_cold | stretch missed |
+| Model droop at tt, VIN 1.62 V, every clock phase (loop model) | <= 300 mV | 121.4 mV | tt phase=0.25 | met |
+| Controller bench against the model: failed checks | 0 | 0 | | met |
 | Controller reset test in Icarus | 0 unknown | 0 | | met |
-| Controller setup and hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.246 and 0.137 ns | slow, fast | met |
+| Controller setup and hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.050 and 0.224 ns | slow, fast | met |
 | Controller routed DRC violations | 0 | 0 | | met |
-| Error on the 0.1 to 10 mA ramp in 3 us (project row) | <= 36 mV | 37.58 mV | ff_hot | missed, pending |
 
-The project's own rows (static error at every corner 26.2 mV at worst, unit current, margin at the
-full share, SAT trip and full-share margins) are in the datasheet, all met but the ramp. The
-planted faults (OTA inputs exchanged, a power unit drawn one finger wide, the controller's shed
-counter wrapping late, and in the comparator's configuration a layout fault) were each caught.
+The planted faults (OTA inputs exchanged, a power unit drawn one finger wide, the controller's
+shed counter wrapping late, and in the comparator's configuration a layout fault) were each caught.
 
 After the 0.2 to 5 mA step at VIN 1.62 V the droop is 101.7 to 117.7 mV at tt over the four clock
 phases and 160.6 mV at worst (ss_cold, phase 0.25); VREG is back above 1.14 V within 58 ns and
-within 12 mV of its final value within 157 ns (ss_cold, phase 0.25), with at most two exits from
-the dead zone in every run. In steady state the static error is 5.2 to 13.6 mV at tt with
-mismatch over both VIN ends and at most 26.2 mV at any corner (ff_hot, where the analog band sits
-lowest); no run shifts a unit in its watch windows and the ripple is at most 0.43 mV. The
-quiescent current at 0.1 mA is 181.9 uA: 168.7 uA of transistors in the transient (comparators
-clocked, MID idle, register gated) and 13.2 uA estimated for the controller from the kit's typical
-Liberty (its two synchroniser flip-flops, clock-gate latch and gate on the free clock, and the
-leakage of its cells). The bench's 1.3 V reference supplies 14.7 uA to the ladder and its bias
-source 10 uA; neither is counted. PSR at 1 MHz and 5 mA is 12.7 dB (ss_cold) to 25.9 dB.
+within 12 mV of its final value within 215 ns. In steady state at 0.1, 2 and 10 mA the static
+error is at most 15.0 mV at tt with mismatch over both VIN ends and 17.7 mV at any corner. At the
+load where it is worst, 95% of each corner's own SAT trip reached from below, with no unit on and
+the analog path carrying the whole load, it is 4.4 to 23.1 mV (ff_hot, VIN 1.98 V, sample 2);
+the ramp row's worst is 20.4 mV. A 3 sigma estimate from the OTA's and HI's block benches is in
+`doc/static_error_estimate.md` (an estimate, not a row). The quiescent current at 0.1 mA is
+181.9 uA with MID idle (its clock gated while SAT is low, as it is at 0.1 mA): 168.7 uA of
+transistors in the transient and 13.2 uA estimated for the controller from the kit's typical
+Liberty. With MID clocked too it would be about 218 uA: the coarse cell draws 36.2 uA at 1.22 V
+clocked at 200 MHz (`signoff sim signoff/kumrel.toml comparator --corner tt`, circuits of
+8c2d6bd). The bench's 1.3 V reference supplies 12.4 to 17.5 uA to the ladder over the corners
+and must have a source impedance under 61 ohm to keep every tap within 1 mV (`make reference` on
+8c2d6bd's circuits; datasheet, "Reference"). PSR at 1 MHz and 5 mA is 10.8 dB (ss_cold) to
+21.9 dB, under the 12 dB stretch at ss_cold.
 
 ### Analog loop
 
 Phase margin in degrees and unity-gain frequency in MHz from the `loop` bench (controller in
-reset, units off, Tian probe at the OTA's input, extracted cells with the top's wire loads), and
-the margin at 95% of each corner's own full share, from the CI run of `34f9034` (the same figures
-in the runs of `bd4b636` and `19f5c1c`):
+reset, units off, Tian probe at the OTA's input, extracted cells with the top's wire loads), at
+the locked shares, at each corner's own SAT trip and at 95% of its full share (read at VREG
+1.14 V), CI run of 5f52449; VREG is the closed-loop operating point:
 
-| Corner | 40 uA | 150 uA | 500 uA | 1.5 mA | 95% of full share |
-|---|---|---|---|---|---|
-| tt | 56.0 / 4.4 | 60.3 / 10.5 | 54.7 / 21.0 | 55.6 / 27.0 | 65.7 at 2.52 mA |
-| ss_cold | 61.0 / 5.1 | 61.1 / 12.8 | 54.7 / 22.3 | 61.3 / 20.3 | 77.6 at 1.84 mA |
-| ss_hot | 67.8 / 2.4 | 65.1 / 7.1 | 61.3 / 14.7 | 65.4 / 16.9 | 67.0 at 1.77 mA |
-| ff_cold | 52.0 / 5.8 | 58.9 / 13.6 | 53.9 / 24.9 | 53.0 / 33.9 | 68.4 at 2.99 mA |
-| ff_hot | 60.9 / 2.8 | 64.2 / 6.9 | 60.9 / 15.6 | 63.1 / 20.4 | 65.6 at 2.13 mA |
+| Corner | 40 uA | 150 uA | 500 uA | 1.5 mA | SAT trip | 95% of full share |
+|---|---|---|---|---|---|---|
+| tt | 56.0 / 4.4 | 60.3 / 10.5 | 54.7 / 21.0 | 55.5 / 27.0 | 53.6 / 25.9 at 0.925 mA | 81.1 / 8.2 at 3.06 mA |
+| ss_cold | 61.0 / 5.1 | 61.1 / 12.8 | 54.9 / 22.4 | 61.3 / 20.3 | 55.1 / 21.5 at 0.452 mA | 81.0 / 6.5 at 1.88 mA |
+| ss_hot | 67.8 / 2.4 | 65.1 / 7.1 | 61.4 / 14.7 | 65.4 / 16.9 | 61.6 / 15.1 at 0.540 mA | 81.9 / 7.0 at 2.78 mA |
+| ff_cold | 52.0 / 5.8 | 58.9 / 13.6 | 53.9 / 24.9 | 53.3 / 34.0 | 52.8 / 33.7 at 1.367 mA | 79.3 / 11.4 at 3.26 mA |
+| ff_hot | 60.9 / 2.8 | 64.2 / 6.9 | 60.9 / 15.6 | 63.4 / 20.5 | 63.4 / 20.5 at 1.460 mA | 78.0 / 10.5 at 3.54 mA |
 
-The architecture asks 55 degrees on schematics with the top's wire estimates; the extracted
-worst is 52.0 degrees (ff_cold, 40 uA); the schematic worst was 59.8 degrees in the runs of
-the corners before the drawing (`signoff sim ... loop`, schematic configuration), above the row's 50.
+The analog band from the same operating points: VREG moves 29.5 (ss_cold) to 67.8 mV (ff_hot)
+from 40 uA to 95% of the full share, and 9.0 to 32.1 mV from 40 uA to the SAT trip, the most
+share the loop holds in steady state; the plan's 15 mV and 1.178 V low end are missed (pending
+`budget:analog_band`). The architecture aims at 55 degrees on the extracted core at every corner
+and share: it is missed at tt (53.6 at the trip, 54.7 at 500 uA), ss_cold (54.9 at 500 uA) and
+ff_cold (52.0 to 53.9 at four points). No attempt at that aim was made in this work; the row's
+50 degrees is met everywhere.
 
 ### No chattering (C1)
 
-The `buffer` bench prints, per corner, VIN end and mismatch sample, the unit current Iu, the SAT
-trip and the loop's full share. In the CI run, with three samples at each of the five corners
-and both VIN ends, the trip is at least 1.097 times 1.1 x (Iu + minimum share) and the full
-share at least 1.197 times 1.1 x the trip. No steady run shifts a unit in its 1 us windows.
+The `buffer` bench prints, per corner, VIN end and mismatch sample, the unit and half-unit
+currents, the SAT trip and the loop's full share. In the CI run of 5f52449, with three samples at
+each of the five corners and both VIN ends, the trip is at least 1.120 times 1.1 x (Ih + minimum
+share), Ih the half unit's current, SAT's step, and the full share at least 1.767 times 1.1 x the
+trip; the buffer's full share is at least 1.756 mA in every sample (ss_cold, 1.62 V). No steady
+run at 95% of the trip shifts a unit in its 1 us window.
 
 ### Unit current table
 
@@ -153,20 +170,22 @@ needed.
 `make crossings` runs each block's shortest bench once at the crossings that the five corners
 leave out (ss cold at 1.98 V, ff hot at 1.62 V, sf and fs at both VIN ends, ss and ff against the
 opposite resistor and capacitor corner), on the schematics, outside CI; `doc/crossings.md` holds
-the table. Three figures miss there and are listed in `signoff/pending` under `crossing:`: no
-loop at 1.5 mA of share at ss cold with low resistors, and a minimum share above 40 uA (with a
-start-up of 2355 ns) at ff hot with high resistors. The table's loop and start-up figures ran with
-the harness at RELTOL 5e-3, since rejected; those two crossings ran again at 2e-3
-(`signoff sim crossings/kumrel_crossings.toml loop startup --corner C`) with the same figures.
+the table, made on 4bba60c (the circuits of this issue's CI run). Three figures miss there and are
+listed in `signoff/pending` under `crossing:`, each with three recorded attempts in
+`doc/failures.md` ("Corner crossings: the buffer's range"), none kept: no loop at 1.5 mA of share
+at ss cold with low resistors (the loop's most share there is 1.447 mA), and no loop at 40 uA of
+share and a start-up of 2355 ns at ff hot with high resistors. Every other figure is met there:
+SAT trip margin 1.187 to 1.316 and full-share margin 2.405 to 4.573 with the half unit, phase
+margin 56.9 to 80.9 degrees at the points that have a loop.
 
 ### Sweep across one unit step
 
 `make sweep` (outside CI) takes the load from 8.5 to 10 mA in 4 us at ss_hot and ss_cold, VIN
 1.62 V, after reaching 8.5 mA from below: the case of design review R1, where a saturated analog
-share could park VREG between 1.14 and 1.2 V. On the circuits of 19f5c1c (and of 20e9529, with
-the controller's earlier 1 ns output delay, to within 0.01 mV), VREG stayed within
-15.0 mV of 1.2 V at ss_hot (10 to 11 units) and 9.7 mV at ss_cold (11 to 14 units), against the
-static error's 36 mV.
+share could park VREG between 1.14 and 1.2 V. On the circuits of 5f52449 (with the half unit,
+which the deck counts as a half, rounded to whole units), VREG stayed within 6.0 mV of 1.2 V at ss_hot
+(10 to 12 units) and 4.9 mV at ss_cold (12 to 14 units), against the static error's 36 mV
+(15.0 and 9.7 mV on the circuits of 19f5c1c, before the half unit).
 
 ### Loop model
 
@@ -183,16 +202,19 @@ clock phase. At tt, VIN 1.62 V, the model's droop is 105.1, 121.3, 115.9 and 110
 run of 19f5c1c); the goal `model_droop_error`, on the two rows' worst figures, is 3.06% against
 15%. Outside CI, `make model-studies` writes:
 
-- the stability map against clock rate and dead-zone width (`doc/model_stability_map.md`): a limit
-  cycle for zones of 20 mV or less at 200 to 400 MHz, and none from 40 mV up;
-- the limit cycle with no dead zone (`doc/model_limit_cycle.md`): 70 mV peak to peak with a
-  70 ns period for the hybrid, 223 mV and 160 ns with the digital loop alone;
-- ITAE of the specified step at every corner and phase (`doc/model_itae.md`): 760 V ns^2 at worst
-  (ss_cold, phase 0.25);
+- the stability map against clock rate and dead-zone width (`doc/model_stability_map.md`, on the
+  parameters of `tests/cases/model_params_tt.json`, tree 26de77b): with no dead zone the loop cycles
+  at every clock rate from 50 to 400 MHz, with a 10 mV zone at 200 to 400 MHz, with 20 mV at
+  400 MHz only, and from 40 mV up at none;
+- the limit cycle with no dead zone (`doc/model_limit_cycle.md`, the same parameters): 86.5 mV
+  peak to peak with a 97.5 ns period for the hybrid, 211.8 mV and 205 ns with the digital loop
+  alone;
+- ITAE of the specified step at every corner and phase (`doc/model_itae.md`, the model bench on
+  8c2d6bd): 1498.9 V ns^2 at worst (ss_cold, phase 0.25);
 - the static error over a 50 uA load sweep up and down, with C1 to C3 checked at every corner and
-  both VIN ends (`doc/model_static_error.md`): 18.7 to 34.2 mV; C1 and C2 hold everywhere; C3
-  misses at ff_hot, VIN 1.98 V (a shed dips VREG to 1.1586 V against 1.16 V; pending
-  `model:c3_ff_hot_vin198`).
+  both VIN ends (`doc/model_static_error.md`, the model bench on 8c2d6bd): 20.1 to 23.2 mV, and
+  C1, C2 and C3 hold everywhere (the lowest dip after HI's first half-unit shed is 1.1815 V, at
+  ff_hot, 1.98 V, against 1.16 V).
 
 ### Controller bench and flow
 

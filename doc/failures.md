@@ -266,6 +266,16 @@ of 5d66ee5), and in CI (README, results table).
   still held 5 shifts and 42.8 mV of static error (nominal steady run at ss_cold while designing).
   See "CI time", "Steady loads, third pass". A faster release that keeps C2 is the next work's.
 
+- **The last SAT add inside the 10 mA window.** In the CI run of 5f52449 the steady row at
+  ss_hot, mismatch sample 1, moved a unit inside its 10 mA window: after the ramp to 10 mA, SAT's
+  half-unit adds came every 40 ns to 11.5 units by 1.52 us, and then, with VREG creeping from
+  1.1918 to 1.1962 V as the analog share rose to SAT's trip, one more at 1.883 us, 483 ns after
+  the ramp and 33 ns inside the window (1.85 to 2.85 us): one shift and 6.67 mV of ripple, against
+  0 and 5 mV; the count then held at 12 to the ramp down. At nominal the last add had come 263 ns
+  after the ramp, and 0.45 us to settle had been chosen from that. Fix: 10 mA is held 1.65 us,
+  0.65 us to settle (dedc5f7); the deck is 4.75 us. A settling time chosen at nominal needs the
+  mismatch samples' margin too.
+
 ## Corner crossings: the buffer's range
 
 The three crossing misses of `make crossings` (`doc/crossings.md`) share a cause: OBAL follows the
@@ -437,7 +447,8 @@ extracted buffer (`signoff sim signoff/kumrel.toml loop` and `buffer`), while de
   the ramp at ss_cold, and the 2 mA window held no shift and 0.26 mV of ripple. Near 10 mA the
   count now climbs by SAT's half-unit adds, one in 8 cycles: at ss_hot the last came 263 ns after
   the ramp, 37 ns inside the 0.3 us to settle (nominal steady runs while designing), so 10 mA now
-  gets 0.45 us. The deck is 4.55 us.
+  gets 0.45 us. The deck is 4.55 us (0.65 us and 4.75 us since dedc5f7: see "The last SAT add
+  inside the 10 mA window").
 - **The trip hold in every steady run, rejected.** Holding 95% of the trip inside each of the 23
   steady runs, with its own 0.2 us ramp, 0.2 us to settle and 1 us watched, made the deck 5.8 us:
   330 to 377 s a run at tt, ss_cold and ff_hot (seven runs sharing the eight cores), against
@@ -447,6 +458,16 @@ extracted buffer (`signoff sim signoff/kumrel.toml loop` and `buffer`), while de
   corners (ss_cold: 4.24 mV at 1.62 V against 8.21 mV at 1.98 V). The hold now has runs of its
   own: the same deck with trip = 1, 1.5 us, 78 to 95 s a run (tt at 1.62 and 1.98 V, ff_hot), at
   VIN 1.98 V with two mismatch samples a corner.
+
+- **CI on two cores with the half unit and the trip rows.** `taskset -c 0,1 bash .ci/run` (as a
+  2-core machine; it ran on cores 3 and 4, with block-bench runs on four other cores for its first
+  20 minutes and a sweep on two for 10) on a clean clone of 5f52449: 184.8 core-minutes of
+  signoff CPU, 93.1 minutes of signoff's wall time and 93.6 of `.ci/run`. Per bench (`tools/bench_time.py`,
+  sums of each run's wall time): steady 106.7 (94.2 for the 23 runs of 4.55 us, 12.5 for the ten
+  trip holds of 1.5 us), droop 31.6, ramp 16.1, supply rejection 10.2, buffer 8.5, loop 4.6, the
+  model, the controller's bench and flow, the five cells and the rest 4.2. That is 0.90
+  core-minutes per simulated microsecond in the steady runs and 0.81 in the droop runs. The
+  10 mA hold's extra 0.2 us (below) adds about 4 core-minutes.
 
 ## Datasheet
 
