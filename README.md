@@ -197,10 +197,9 @@ share, SAT at its measured trip through the two-flop synchroniser, and the regis
 falling edges by the RTL's rules. The `model` bench (`model/fit.py`, a command bench) simulates
 the blocks' decks in `tb/model/` through signoff's header and netlist at the run's corner, fits
 every parameter from them, and prints the droop, recovery, settling, zone exits and ITAE for each
-clock phase. At tt, VIN 1.62 V, the model's droop is 105.1, 121.3, 115.9 and 110.5 mV at phases
-0, 0.25, 0.5 and 0.75, against the transistors' 101.7, 117.7, 112.4 and 107.1 mV: 3.1 to 3.3% high at every phase (CI
-run of 19f5c1c); the goal `model_droop_error`, on the two rows' worst figures, is 3.06% against
-15%. Outside CI, `make model-studies` writes:
+clock phase. At tt, VIN 1.62 V, the model's droop is 105.1, 121.4, 115.9 and 110.5 mV at phases
+0, 0.25, 0.5 and 0.75, against the transistors' 101.7, 117.7, 112.4 and 107.1 mV: 3.1 to 3.3% high
+at every phase (CI run of 5f52449). Outside CI, `make model-studies` writes:
 
 - the stability map against clock rate and dead-zone width (`doc/model_stability_map.md`, on the
   parameters of `tests/cases/model_params_tt.json`, tree 26de77b): with no dead zone the loop cycles
@@ -220,68 +219,71 @@ run of 19f5c1c); the goal `model_droop_error`, on the two rows' worst figures, i
 
 `tb/ctrl/kumrel_ctrl_bench_tb.sv` (Verilator) replays the model's per-cycle lo, mid, hi and SAT
 traces (droop, shed, SAT hold, dead zone, reset; generated at tt from
-`tests/cases/model_params_tt.json`) and one trace written from the stepping rules through the
-RTL, and compares en[15:0] with the model's register every cycle; any falling edge of the gated
-clock in a cycle that the rules leave idle is a failure (S3). It first checks itself on a planted
-mismatch trace and a garbled one. In the CI run: 6 traces, 1238 cycles, 0 failures.
+`tests/cases/model_params_tt.json`) and one trace written from the stepping rules, with the half
+unit's cases (a SAT add with the half unit off and on, a HI shed with it on and off, LO with it
+on, the ends of the count), through the RTL, and compares en[15:0] and the half unit's enable
+with the model's register every cycle; any falling edge of the gated clock in a cycle that the
+rules leave idle is a failure (S3). It first checks itself on a planted mismatch trace and a
+garbled one. In the CI run of 5f52449: 6 traces, 1275 cycles (881 of them idle), 0 failures.
 
 `flow/` runs the controller through the stock OpenROAD flow on sky130_fd_sc_hd at 200 MHz with
 `CORNERS = slow fast` (ss 100 C 1.60 V and ff -40 C 1.95 V, the kit's extremes for this library;
 it has no 125 C view), a 5% derate and a hold margin of 0.1 ns; the register sits on the falling
 edge of the gated clock, the comparators' flags arrive 0.1 to 1.0 ns after the rising edge and SAT
-and reset are asynchronous. The unit enables are held to settle within one register period;
-nothing samples them. Routed: setup slack 0.246 ns (slow), hold slack 0.137 ns (fast), no DRC or
-antenna violation. CLK fall to en is 2.05 to 2.46 ns at the slow corner and 0.73 to 0.90 ns at the
-fast one; the co-simulated controller takes 2.5 ns at every corner (design review R6), against
-about 1 ns in the droop budget (pending `budget:ctrl_delay`). The flow's `make lvs` is not used.
+and reset are asynchronous. The next state under each flag is formed from the register's state
+in kept nets and the flags select last, so the late flags pass through one mux level. Routed, in
+the CI run of 5f52449: setup slack 0.050 ns (slow), hold slack 0.224 ns (fast), no DRC or antenna
+violation. CLK fall to en is 2.10 to 2.54 ns at the slow corner and 0.74 to 0.93 ns at the fast
+one (`make ctrl-flow` on 4bba60c); the co-simulated controller takes 2.5 ns at every corner
+(design review R6), against about 1 ns in the droop budget (pending `budget:ctrl_delay`). The
+flow's `make lvs` is not used.
 
 ### Known misses
 
-- The slow ramp row misses at ff_hot: 37.6 mV against 36 (`signoff/pending`, three attempts in
-  `doc/failures.md`).
-- The crossings above.
-- C3 in the loop model at ff_hot, VIN 1.98 V (`model:c3_ff_hot_vin198`).
+- In the CI run of 5f52449, the steady rows at ss_hot, mismatch sample 1: one shift and 6.67 mV
+  of ripple, a late SAT add inside the 10 mA window. The deck holds 10 mA 0.2 us longer since
+  dedc5f7; the three ss_hot samples then moved no unit (0.26 mV of ripple at most,
+  `signoff sim signoff/kumrel.toml steady --corner ss_hot --samples 3` on dedc5f7).
+- PSR at 1 MHz, a stretch row: 10.8 dB at ss_cold against 12.
+- The three crossings above.
+- 55 degrees of phase margin at every share, the architecture's aim, at tt, ss_cold and ff_cold
+  (the row's 50 is met).
 - Block budgets of the plan that are not met (OTA offset and gain, the analog band's width, the
   comparators' current, the controller's clock-to-en delay, CI per simulated microsecond) are
   listed in `signoff/pending` under `budget:`.
+- The specification's reset-recovery and all-digital modes are not built (`signoff/pending`).
 
 ### Simulation time
 
-signoff's CPU time, printed by `make test` as "signoff CPU", in `.ci/run` runs on clean clones,
-on this machine's 8 cores (eight runs sharing it) except those marked two cores, which ran on two of them as on
-a 2-core machine (`taskset -c 0,1 bash .ci/run`: signoff then runs two at a time; no other
-simulation ran on the machine meanwhile):
+signoff's CPU time, printed by `make test` as "signoff CPU", in `.ci/run` on a clean clone of
+5f52449 on two cores (`taskset -c 3,4 bash .ci/run` with an empty HOME: signoff then runs two at
+a time; block-bench runs used four other cores for its first 20 minutes and a sweep two for 10):
+184.8 core-minutes of signoff CPU and 93.6 minutes of `.ci/run`, within the 200 core-minutes and
+120 minutes. Per bench, the sums of each run's wall time (`python3 tools/bench_time.py
+build/signoff`; one ngspice thread a run):
 
-| Commit | Benches | `.ci/run` wall time | signoff CPU |
+| Configuration | Bench | Runs | Core-minutes |
 |---|---|---|---|
-| `34f9034` | steady 5.07 us, droop 1.07 us | 1573 s | 11605 s, 193.4 core-minutes |
-| `8d25c00` | the same | 1652 s | 12048 s, 200.8 core-minutes |
-| `86192b2` | the same | 1650 s | 12268 s, 204.5 core-minutes |
-| `bd4b636` | the same | 1701 s | 12648 s, 210.8 core-minutes |
-| `19f5c1c` | steady 4.2 us, droop 0.97 us; model, controller bench and flow, two more faults | 1375 s | 10213 s, 170.2 core-minutes (kumrel_buffer's configuration did not run: see below) |
-| `d2b3e75` | the same as `19f5c1c` | 1684 s | 12443 s, 207.4 core-minutes |
-| `0a00551` | the same as `19f5c1c` (documents only after `d2b3e75`) | 1719 s | 12869 s, 214.5 core-minutes |
-| `04f99b0` | the same as `19f5c1c` (the datasheet generator's file reading shared) | 1473 s | 10905 s, 181.7 core-minutes |
-| `c21e5ad`, two cores | the same as `19f5c1c` (a comment in the harness) | 4919 s | 9711 s, 161.9 core-minutes |
-| `62e0c30`, two cores | the same as `c21e5ad` (documents only) | 5397 s | 10627 s, 177.1 core-minutes |
-| `174015f`, eight cores | the same as `c21e5ad` (a comment and documents) | 1784 s | 13462 s, 224.4 core-minutes |
+| kumrel | steady (23 runs of 4.55 us, 10 trip holds of 1.5 us) | 33 | 106.7 |
+| kumrel | droop | 40 | 31.6 |
+| kumrel | ramp | 5 | 16.1 |
+| kumrel | psr | 5 | 10.2 |
+| kumrel | buffer | 30 | 8.5 |
+| kumrel | loop | 30 | 4.6 |
+| kumrel | ctrl_flow | 1 | 1.4 |
+| kumrel | model | 4 | 1.2 |
+| kumrel | quiescent | 1 | 0.6 |
+| kumrel | startup, unit, ctrl_bench, ctrl_reset | 9 | 0.4 |
+| five cells | their own rows | 15 | 0.5 |
+| all | | | 181.9 |
 
-On two cores the whole of `.ci/run` took 82 and 90 minutes, inside the 120-minute limit, and
-signoff 161.9 and 177.1 core-minutes, under the 200 core-minute limit: steady 82.7 and 89.6
-core-minutes (23 runs of 4.2 us), droop 33.1 and 32.1 (40 runs of 0.97 us), ramp 16.2 and 19.1,
-supply rejection 10.5 and 12.2, buffer 9.0 and 11.4, loop 3.7 and 3.8, and the model, the
-controller's bench and flow, the faults and the five cells about 7 (sums of each run's wall
-time, one ngspice thread a run). The two runs did the same work with nothing else simulating on
-the machine, so their 9% apart is this machine's own spread. The same benches took 170.2, 207.4, 214.5, 181.7 and
-224.4 core-minutes in the five runs on eight cores, with equal figures: the CPU time of the same
-work moves by up to 32% there, and three of the five are over 200. Eight runs at once account for some of it (eight copies of one
-deck at once cost about 7% more CPU each than two); the rest is not accounted for. The whole-circuit decks cost about 0.83 to 0.93 core-minutes
-per simulated microsecond on two cores and up to 1.2 on eight, against the plan's 0.5 (pending
-`budget:ci_time`); the looser simulator settings tried, which would take most of the rest, cost
-the fine comparator's decisions at ss_cold (`doc/failures.md`, "Wrong decisions under looser tolerances"). In the run
-of `19f5c1c` a process left from an aborted start of the same run wrote into the shunt buffer's
-configuration folder, so that configuration ended SIGNOFF ERROR there; the later runs, with the
-same circuits, ended SIGNOFF PASS for it and for the four other cells. How each setting was chosen and checked is in `doc/failures.md` ("CI time").
+The 2.9 core-minutes between the table and signoff's CPU are the harness, DRC, LVS,
+extraction and post scripts. The steady deck of dedc5f7 is 0.2 us longer (4.75 us), about 4
+core-minutes more. Earlier runs of the benches before the half unit took 161.9 and 177.1
+core-minutes on two cores and 170.2 to 224.4 on eight cores with eight runs sharing the machine
+(over 200 in three of five; `doc/failures.md`, "CI time"): the 200 core-minute limit is held on
+two cores, and the plan's 0.5 core-minutes per simulated microsecond is not (0.90 in the steady
+runs, pending `budget:ci_time`).
 
 ## Running it
 
