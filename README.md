@@ -313,6 +313,7 @@ python3 tools/datasheet.py build/signoff/kumrel/report.json --run "..." \
     --cells DIR --cell-config signoff/kumrel_*.toml --plots build/datasheet/plots.txt \
     --comparator-run DIR=RUN --ladder-run DIR=RUN --estimate doc/static_error_estimate.md
                       # doc/datasheet.md from a sign-off run's report.json and values
+python3 tools/bench_time.py build/signoff   # core-minutes per bench of a finished sign-off run
 ```
 
 `.ci/run` installs what it needs, runs `make test`, then prints `signoff/pending` and its own run
