@@ -63,8 +63,9 @@ the five cell configurations ended SIGNOFF PASS and the whole circuit SIGNOFF FA
 rows met, and the two steady rows missed in one mismatch sample at ss_hot, where the last of
 SAT's half-unit adds after the ramp to 10 mA came 33 ns inside the 10 mA window (one shift,
 6.67 mV of ripple; `doc/failures.md`, "The last SAT add inside the 10 mA window"). `dedc5f7`
-holds 10 mA 0.2 us longer before its window; its steady runs at ss_hot, three samples, are in
-the closing figures below, and its CI run is the one this work ends on. Corners are tt (1.8 V,
+holds 10 mA 0.2 us longer before its window, and with it the three ss_hot samples moved no unit
+("Known misses" below); a CI run of `dedc5f7` on two cores was started after it, and what it
+had shown when this work stopped is in the issue's closing note. Corners are tt (1.8 V,
 27 C), ss at 1.62 V cold (-40 C) and hot (125 C), and ff at 1.98 V cold and hot; mismatch rows
 draw fixed-seed samples.
 
