@@ -63,7 +63,7 @@ the five cell configurations ended SIGNOFF PASS and the whole circuit SIGNOFF FA
 rows met, and the two steady rows missed in one mismatch sample at ss_hot, where the last of
 SAT's half-unit adds after the ramp to 10 mA came 33 ns inside the 10 mA window (one shift,
 6.67 mV of ripple; `doc/failures.md`, "The last SAT add inside the 10 mA window"). `dedc5f7`
-holds 10 mA 0.2 us longer before its window, and with it the three ss_hot samples moved no unit
+holds 10 mA 0.2 us longer before its window, and with it the 23 runs of the two rows moved no unit
 ("Known misses" below); a CI run of `dedc5f7` on two cores was started after it, and what it
 had shown when this work stopped is in the issue's closing note. Corners are tt (1.8 V,
 27 C), ss at 1.62 V cold (-40 C) and hot (125 C), and ff at 1.98 V cold and hot; mismatch rows
@@ -243,8 +243,10 @@ flow's `make lvs` is not used.
 
 - In the CI run of 5f52449, the steady rows at ss_hot, mismatch sample 1: one shift and 6.67 mV
   of ripple, a late SAT add inside the 10 mA window. The deck holds 10 mA 0.2 us longer since
-  dedc5f7; the three ss_hot samples then moved no unit (0.26 mV of ripple at most,
-  `signoff sim signoff/kumrel.toml steady --corner ss_hot --samples 3` on dedc5f7).
+  dedc5f7. With it, all 23 conditions of the two rows (tt at both VIN ends, 4 samples; every
+  corner at its own VIN, 3 samples) moved no unit, with at most 0.32 mV of ripple and 17.7 mV of
+  static error: 11 in the CI run of dedc5f7 (tt, and ss_cold sample 1), the rest with
+  `signoff sim signoff/kumrel.toml steady --corner C --at vdd=V --samples 3` on dedc5f7.
 - PSR at 1 MHz, a stretch row: 10.8 dB at ss_cold against 12.
 - The three crossings above.
 - 55 degrees of phase margin at every share, the architecture's aim, at tt, ss_cold and ff_cold

@@ -273,8 +273,10 @@ of 5d66ee5), and in CI (README, results table).
   the ramp and 33 ns inside the window (1.85 to 2.85 us): one shift and 6.67 mV of ripple, against
   0 and 5 mV; the count then held at 12 to the ramp down. At nominal the last add had come 263 ns
   after the ramp, and 0.45 us to settle had been chosen from that. Fix: 10 mA is held 1.65 us,
-  0.65 us to settle (dedc5f7); the deck is 4.75 us. A settling time chosen at nominal needs the
-  mismatch samples' margin too.
+  0.65 us to settle (dedc5f7); the deck is 4.75 us. With it, the 23 conditions of the two rows on
+  dedc5f7 (the CI run's tt runs, the rest by `signoff sim ... steady` at each corner's own VIN,
+  3 samples) moved no unit, with at most 0.32 mV of ripple. A settling time chosen at nominal
+  needs the mismatch samples' margin too.
 
 ## Corner crossings: the buffer's range
 
