@@ -245,8 +245,8 @@ flow's `make lvs` is not used.
   of ripple, a late SAT add inside the 10 mA window. The deck holds 10 mA 0.2 us longer since
   dedc5f7. With it, all 23 conditions of the two rows (tt at both VIN ends, 4 samples; every
   corner at its own VIN, 3 samples) moved no unit, with at most 0.32 mV of ripple and 17.7 mV of
-  static error: 12 in the CI run of dedc5f7 (the 11 at tt and ss_cold sample 1), the rest with
-  `signoff sim signoff/kumrel.toml steady --corner C --at vdd=V --samples 3` on dedc5f7.
+  static error, all 23 in the CI run of dedc5f7 (11 of them first with
+  `signoff sim signoff/kumrel.toml steady --corner C --at vdd=V --samples 3` on dedc5f7).
 - PSR at 1 MHz, a stretch row: 10.8 dB at ss_cold against 12.
 - The three crossings above.
 - 55 degrees of phase margin at every share, the architecture's aim, at tt, ss_cold and ff_cold
