@@ -180,9 +180,9 @@ reference: $(CIRCUIT)
 # The OTA's offset and HI's (the fine comparator's), 30 fixed-seed mismatch samples each at every
 # corner (the OTA about 25 s a sample extracted; the comparator bench runs both cells, about 75 s a
 # sample), into build/static_estimate; then doc/static_error_estimate.md, an estimate and not a
-# row. The
-# steady bench's nominal worst low and high side per corner (mV, from a --samples 0 run) are given as
-# STEADY_NOMINAL="--nominal tt=LOW,HIGH --nominal ss_cold=LOW,HIGH ..." and STEADY_SOURCE="where from"
+# row. The steady bench's nominal worst low and high side per corner (mV, from a --samples 0 run)
+# are given as STEADY_NOMINAL="--nominal tt=LOW,HIGH --nominal ss_cold=LOW,HIGH ..." and
+# STEADY_SOURCE="where from"
 STATIC_RUNS := $(BUILD)/static_estimate
 STATIC_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 STATIC_OTA := signoff sim signoff/kumrel.toml ota --corner $(STATIC_CORNERS) --samples 30 -j 3 --out $(STATIC_RUNS)/ota

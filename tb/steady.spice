@@ -16,8 +16,9 @@
 * and the last 1 us of each watched. Near 10 mA the count climbs by SAT's half-unit adds, one in
 * 8 cycles (40 ns), the last once the analog share has crept up to SAT's trip: at ss_hot it came
 * 263 ns after the ramp at nominal and 483 ns after it in mismatch sample 1 (the CI run of
-* 5f52449, where 0.45 us to settle put it inside the window), so 10 mA gets 0.65 us to settle. The ramp down takes 0.4 us: HI sheds half a unit in
-* three edges, 23 sheds from 14 units to 2.5 at ss_cold, and in 0.2 us the load outran them
+* 5f52449, where 0.45 us to settle put it inside the window), so 10 mA gets 0.65 us to settle.
+* The ramp down takes 0.4 us: HI sheds half a unit in three edges, 23 sheds from 14 units to 2.5
+* at ss_cold, and in 0.2 us the load outran them
 * (VREG 1.485 V, every unit shed, LO adding back, settled 0.5 us after the ramp; doc/failures.md,
 * "Steady loads, third pass"). In the 23 runs of the CI run of bd4b636, with whole-unit sheds,
 * the last unit moved at most 181 ns after the ramp to 10 mA and 91 ns after the ramp down to

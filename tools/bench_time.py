@@ -29,7 +29,7 @@ def run_seconds(folder):
                          "command.log)")
     seconds = log.stat().st_mtime - command.stat().st_mtime
     if seconds < 0:
-        raise SystemExit(f"bench_time: {folder}: run.log is older than run.log.cmd")
+        raise SystemExit(f"bench_time: {folder}: {name} is older than {name}.cmd")
     return seconds
 
 
