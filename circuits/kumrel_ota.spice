@@ -41,6 +41,16 @@ XRL balance mirror_gate VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=15.8
 * 155 MHz at tt; the devices' own output resistance would give about 31 dB and a 40 MHz pole
 XRG OUT balance VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100
 
+* LAG NETWORK
+* OUT to VSS through 120 kOhm and 0.7 to 0.8 pF of gate: above about 1.5 MHz OUT sees the gain
+* resistor in parallel with 120 kOhm, so the gain falls about 3 dB there and the output pole
+* rises by as much, while the DC gain, and with it the static error, stays. The loop's crossover
+* then comes down from 33 to 27 MHz at ss, -40 C, VIN 1.98 V, where the drawn OTA and buffer
+* left it under 50 degrees.
+XRC OUT lag VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=120
+* Gate over 100 um2, 0.69 pF at 0.7 V, OUT's lowest level (ss, -40 C)
+XMC VSS lag VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * BALANCED LEVEL
 * OBAL is a replica of one diode finger on half a bias unit (2.5 uA): the level OUT
 * takes at balance, tracking VIN, process and temperature, but fixed against the pair's

@@ -7,7 +7,8 @@ set finger  {5.0 0.25}      ;# mirror finger: XMPD 5, XMPO 7
 set replica {4.0 0.25}      ;# XMPR
 # Resistors, res_high_po 0.35 um wide: total length and series segments. An even count puts
 # both ends at the top of the column.
-set resistors {XRB {21 2} XRL {15.8 1} XRG {100 4} XRR {140 6}}
+set resistors {XRB {21 2} XRL {15.8 1} XRG {100 4} XRR {140 6} XRC {120 6}}
+set lagcap  {20.0 5.0}      ;# XMC, one finger
 
 # Rows, left to right. Drain contacts are the even ones, so two fingers on one drain contact
 # belong to one device and each row ends on drains.
@@ -188,7 +189,7 @@ set yvin [expr {$ymgt + 0.75}]                ;# n-well ring, top side: VIN rail
 set dtrack 1.0                                ;# drain tracks from a row's centre
 set kmg 4                                     ;# mirror drain contact under which MG lands
 set xmg [sd 0 $lf $nm $kmg]                   ;# MG and OUT risers, third metal
-set xout 0.5
+set xout 1.6                                  ;# clear of MG's riser
 
 # BIAS ROW
 # Bias diodes in the middle, tail units round them. Gates contacted on top (VBN), sources
@@ -218,10 +219,12 @@ hwire m2 $ytail [expr {[sd 0 $lu $nb 0] - 0.13}] [expr {[sd 0 $lu $nb $nb] + 0.1
 # INPUT PAIR
 # Cross-quad: each side's four fingers in two rows, ABBA over BAAB, drains on the even
 # contacts and the tail on the odd ones. The first row's gates are contacted on top, the
-# second's below, so both face the INP and INN tracks between the rows.
+# second's below, so both face the INP and INN tracks between the rows. The drain contacts
+# carry local interconnect alone, with first metal only under their vias, so that OUT and MG
+# do not run beside the tail's stripes for the finger's length.
 foreach fingers $pair_rows yc [list $y1 $y2] side {1 -1} {
     set dy [expr {$side * ($wp/2 + 0.275)}]
-    set xpd [row nfet 0 $yc $wp $lp $np [expr {-$side}] topc [expr {$side > 0}] botc [expr {$side < 0}]]
+    set xpd [row nfet 0 $yc $wp $lp $np [expr {-$side}] topc [expr {$side > 0}] botc [expr {$side < 0}] viadrn 0]
     rect li $xringl [expr {$yc - 0.3}] [expr {-$xpd}] [expr {$yc + 0.3}]
     rect li $xpd [expr {$yc - 0.3}] $xring [expr {$yc + 0.3}]
     # drains: OUT (N) and MG (P) tracks
@@ -229,6 +232,7 @@ foreach fingers $pair_rows yc [list $y1 $y2] side {1 -1} {
     set span [dict create N {} P {}]
     dict for {k dev} [drains $fingers] {
         set x [sd 0 $lp $np $k]
+        mcon $x [dict get $tracks $dev]
         via1 $x [dict get $tracks $dev]
         dict lappend span $dev $x
     }
@@ -282,8 +286,10 @@ rail [expr {$xringl + 0.3}] [expr {$xring - 0.3}] $yring
 
 # MIRROR ROW
 # All fingers on one diffusion: drains on the even contacts, VIN on the odd. Below L 0.26 the
-# generator alternates the gate contacts top and bottom; both bars are MG.
-set xmd [row pfet 0 $ym $wf $lf $nm 1]
+# generator alternates the gate contacts top and bottom; both bars are MG. Every contact carries
+# local interconnect alone: first metal sits only under the drains' vias and at the top of the
+# VIN contacts, so the OUT and balance tracks cross no VIN stripe (6 fF of OUT's 16 fF to VIN).
+set xmd [row pfet 0 $ym $wf $lf $nm 1 viasrc 0 viadrn 0]
 foreach side {-1 1} {rect li [expr {$side*$xmd - 0.085}] $ymgt [expr {$side*$xmd + 0.085}] $yvin}
 gatebar 0 $ym $lf $nm [expr {-$wf/2 - 0.275}] 0 [expr {($nm-1) / 2 * 2}]
 gatebar 0 $ym $lf $nm [expr {$wf/2 + 0.275}] 1 [expr {$nm / 2 * 2 - 1}]
@@ -291,11 +297,15 @@ set tracks [dict create O [expr {$ym + $dtrack}] D [expr {$ym - $dtrack}]]
 set span [dict create O {} D {}]
 dict for {k dev} [drains $mirror_row] {
     set x [sd 0 $lf $nm $k]
+    mcon $x [dict get $tracks $dev]
     via1 $x [dict get $tracks $dev]
     dict lappend span $dev $x
 }
 dict for {dev y} $tracks {hwire m2 $y [expr {[lindex [dict get $span $dev] 0] - 0.13}] $xout 0.36}
-for {set k 1} {$k <= $nm} {incr k 2} {vwire m1 [sd 0 $lf $nm $k] [expr {$ym + $wf/2}] $yvin}
+for {set k 1} {$k <= $nm} {incr k 2} {
+    mcon [sd 0 $lf $nm $k] [expr {$ym + $wf/2 - 0.3}]
+    vwire m1 [sd 0 $lf $nm $k] [expr {$ym + $wf/2 - 0.45}] $yvin
+}
 # MG rises in third metal and lands on both gate bars over drain contact kmg, with the bars
 # widened there to the neighbouring gate contacts
 foreach ybar [list $ymgb $ymgt] s {-1 1} j1 [list [expr {$kmg-2}] [expr {$kmg-1}]] {
@@ -332,18 +342,21 @@ rail [expr {$xnringl + 0.3}] [expr {$xnring - 0.3}] $yvin
 
 # RESISTOR COLUMN
 # Right of the NMOS ring, in a substrate ring of its own. XRB at the bottom next to the bias
-# row, XRL from the pair's MG track up to the mirror, XRG and XRR with both ends at the top.
+# row, XRL from the pair's MG track up to the mirror, XRG, XRR and XRC with both ends at the
+# top, and the lag network's gate XMC at the right end, its gate contact by XRC's far end.
 set ytop [expr {$yvin + 0.45}]
-set order {XRB XRL XRG XRR}
+set order {XRB XRL XRG XRR XRC}
 set xres [dict create]
 set x [expr {$xring + 1.5}]
 foreach name $order {
     dict set xres $name $x
     set x [expr {$x + [lindex [dict get $resistors $name] 1] * $rpitch}]
 }
-set xr2r [expr {$x - $rpitch + 0.9}]
+lassign $lagcap wc lc
+set xcap [expr {$x - $rpitch + [pitch $lc] / 2 + 1.4}]
+set xr2r [expr {$xcap + [pitch $lc] / 2 + 0.6}]
 set yres [dict create]
-foreach name {XRG XRR} {
+foreach name {XRG XRR XRC} {
     lassign [dict get $resistors $name] l n
     dict set yres $name [expr {$ytop - 2.05 - $l / double($n) / 2}]
 }
@@ -353,7 +366,7 @@ dict set yres XRB [expr {$ybottom + 2.05 + $l / double($n) / 2}]
 set ymgtrack [expr {$y1 - $dtrack}]
 lassign [dict get $resistors XRL] l n
 dict set yres XRL [expr {$ymgtrack + $l / double($n) / 2 + 1.0}]
-foreach name $order ends {bottom top top top} {
+foreach name $order ends {bottom top top top top} {
     resistor [dict get $xres $name] [dict get $yres $name] {*}[dict get $resistors $name] $ends
 }
 proc terminal {name i side} {
@@ -368,6 +381,21 @@ ring p [expr {$xring + 0.6}] $yr2b $xr2r $yr2t
 rail [expr {$xring + 0.9}] [expr {$xr2r - 0.3}] $yr2b
 rect li $xring [expr {$yring - 0.085}] [expr {$xring + 0.6}] [expr {$yring + 0.3}]
 
+# LAG NETWORK'S GATE
+# Gate contacted on top and reached in first metal from XRC's far end. Source and drain carry
+# local interconnect, with first metal from their lower ends down to the ring's rail.
+set ycap [expr {$ytop - 2.6 - $wc/2}]
+fet nfet $xcap $ycap $wc $lc 1 topc 1 botc 0 viasrc 0 viadrn 0
+set ycg [expr {$ycap + $wc/2 + 0.275}]
+mcon $xcap $ycg horz
+lassign [terminal XRC -1 1] xlag ylo yhi
+rect m1 [expr {$xlag - 0.125}] [expr {$ycg - 0.15}] [expr {$xcap + 0.145}] [expr {$ycg + 0.15}]
+vwire m1 $xlag $ycg [expr {$ylo + 0.3}] 0.25
+foreach k {0 1} {
+    mcon [sd $xcap $lc 1 $k] [expr {$ycap - $wc/2 + 0.3}]
+    vwire m1 [sd $xcap $lc 1 $k] $yr2b [expr {$ycap - $wc/2 + 0.45}]
+}
+
 # WIRES TO THE RESISTORS
 # IBIAS and VBN to XRB; MG, balance and OUT to XRL and XRG; OBAL and replica_gate to XRR
 set wires [list \
@@ -375,7 +403,7 @@ set wires [list \
     $yvbn $xhalf {XRB -1 -1} \
     $ymgtrack 0 {XRL 0 -1} \
     [expr {$ym - $dtrack}] 0 {XRL 0 1 XRG -1 1} \
-    [expr {$ym + $dtrack}] 0 {XRG 0 1} \
+    [expr {$ym + $dtrack}] 0 {XRG 0 1 XRC 0 1} \
     $yobal $xobal {XRR 0 1} \
     $yrg $xrep {XRR -1 1}]
 foreach {y x0 ends} $wires {
