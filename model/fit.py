@@ -266,13 +266,23 @@ def fit_analog(folder, log):
     ota_pole = [printed(log, f"ota_pole_{label}_hz") for label in labels]
     gm = [printed(log, f"buffer_gm_{label}_ms") for label in labels]
 
+    # LAG NETWORK
+    # OUT/VREG = A (k + (1 - k) / (1 + s/p)) / (1 + s/p_out): k is the gain above the lag network
+    # (10 MHz) over the DC gain (10 kHz), p the lag's pole
+    ota_fraction = [printed(log, f"ota_hf_gain_{label}") / gain for label, gain in zip(labels, ota_gain)]
+    ota_lag_pole = [printed(log, f"ota_lag_{label}_hz") for label in labels]
+
     # EXCESS DELAY
     # A single pole lags 45 degrees at its -3 dB point; what the block lags beyond that is taken as
     # a delay. The OTA's OUT rises with VREG; the share falls as OUT rises, so its lag is read from
-    # 180 degrees.
+    # 180 degrees. The OTA's lag network, (1 + s/z) / (1 + s/p) with z = p/k, still lags
+    # atan(f/p) - atan(f/z) at the output pole, which the model has already.
     ota_lag = [-printed(log, f"ota_phase_{label}_deg") for label in labels]
     inner_lag = [180 - printed(log, f"buffer_phase_{label}_deg") for label in labels]
-    ota_delay = [max(lag - 45, 0) / (360 * pole) for lag, pole in zip(ota_lag, ota_pole)]
+    network_lag = [np.degrees(np.arctan(pole / p) - np.arctan(pole * k / p))
+                   for pole, p, k in zip(ota_pole, ota_lag_pole, ota_fraction)]
+    ota_delay = [max(lag - 45 - network, 0) / (360 * pole)
+                 for lag, network, pole in zip(ota_lag, network_lag, ota_pole)]
     inner_delay = [max(lag - 45, 0) / (360 * pole) for lag, pole in zip(inner_lag, inner_pole)]
     return {
         "vreg_v": vreg.tolist(),
@@ -281,9 +291,14 @@ def fit_analog(folder, log):
         "min_share_ma": printed(log, "min_share_ua") * 1e-3,
         "full_share_ma": printed(log, "full_share_ma"),
         "sat_trip_ma": printed(log, "sat_trip_ma"),
-        # Small-signal figures at 2 to 80% of the full share
+        # Small-signal figures at 2 to 80% of the full share; the OTA's gain is its DC gain, its
+        # output pole the one above the lag network
         "ota_gain": float(np.median(ota_gain)),
         "ota_gain_points": ota_gain,
+        "ota_hf_fraction": float(np.median(ota_fraction)),
+        "ota_hf_fraction_points": ota_fraction,
+        "ota_lag_hz": float(np.median(ota_lag_pole)),
+        "ota_lag_points_hz": ota_lag_pole,
         "ota_pole_hz": float(np.median(ota_pole)),
         "ota_pole_points_hz": ota_pole,
         "transconductance_points_ms": gm,

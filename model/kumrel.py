@@ -38,8 +38,8 @@ REQUIRED = {
     "comparators": ["tap_114_v", "tap_120_v", "tap_122_v", "lo_offset_mv", "mid_offset_mv",
                     "hi_offset_mv", "lo_delay_ps", "mid_delay_ps", "hi_delay_ps"],
     "analog": ["vreg_v", "out_v", "share_ma", "min_share_ma", "full_share_ma", "ota_gain",
-               "ota_pole_hz", "ota_delay_ns", "inner_share_ma", "inner_pole_hz", "inner_delay_ns",
-               "sat_trip_ma"],
+               "ota_hf_fraction", "ota_lag_hz", "ota_pole_hz", "ota_delay_ns", "inner_share_ma",
+               "inner_pole_hz", "inner_delay_ns", "sat_trip_ma"],
 }
 TABLES = {("unit", "vreg_v"), ("unit", "on_ma"), ("unit", "off_ma"),
           ("half_unit", "vreg_v"), ("half_unit", "on_ma"), ("half_unit", "off_ma"), ("decap", "vreg_v"),
@@ -95,8 +95,10 @@ def check_parameters(parameters, where="parameters"):
     analog = parameters["analog"]
     if not 0 <= analog["min_share_ma"] < analog["sat_trip_ma"] < analog["full_share_ma"]:
         raise ModelError(f"{where}: analog shares out of order (minimum, SAT trip, full)")
-    if min(analog["inner_pole_hz"]) <= 0 or analog["ota_pole_hz"] <= 0:
+    if min(analog["inner_pole_hz"]) <= 0 or analog["ota_pole_hz"] <= 0 or analog["ota_lag_hz"] <= 0:
         raise ModelError(f"{where}: a pole is not positive")
+    if not 0 < analog["ota_hf_fraction"] <= 1:
+        raise ModelError(f"{where}: analog.ota_hf_fraction is {analog['ota_hf_fraction']}, not in (0, 1]")
     if min(analog["inner_delay_ns"]) < 0 or analog["ota_delay_ns"] < 0:
         raise ModelError(f"{where}: a delay is negative")
     if parameters["controller"]["k"] < 1:
@@ -201,9 +203,9 @@ class Loop:
                              f"the controller would act on the previous decision")
 
         # ANALOG PATH
-        # OUT follows VREG through the OTA's static transfer and its output pole; the share follows
-        # OUT through the buffer's static transconductance and the inner pole, clipped between the
-        # minimum and the full share.
+        # OUT follows VREG through the OTA's static transfer, its lag network and its output pole;
+        # the share follows OUT through the buffer's static transconductance and the inner pole,
+        # clipped between the minimum and the full share.
         self.analog = analog
         self.out_static = on_grid(share["vreg_v"], share["out_v"])
         self.min_share = share["min_share_ma"] * 1e-3
@@ -216,6 +218,9 @@ class Loop:
         self.share_by_out = np.interp(out_grid, out_table, share_table).tolist()
         self.ota_rate = 2 * math.pi * share["ota_pole_hz"]
         self.ota_delay_steps = int(round(share["ota_delay_ns"] * 1e-9 / self.time_step))
+        # Lag network: k + (1 - k) / (1 + s/p), k the gain above it over the DC gain
+        self.ota_fraction = share["ota_hf_fraction"]
+        self.lag_rate = 2 * math.pi * share["ota_lag_hz"]
         share_grid = np.arange(0, self.full_share + SHARE_STEP, SHARE_STEP)
         inner_share = 1e-3 * np.array(share["inner_share_ma"])
         self.rate_by_share = (2 * math.pi * np.interp(share_grid, inner_share, share["inner_pole_hz"])).tolist()
@@ -254,6 +259,14 @@ class Loop:
 
     def inner_delay_steps(self, share):
         return self.delay_by_share[min(int(share / SHARE_STEP), len(self.delay_by_share) - 1)]
+
+    def ota_step(self, fast, slow, target):
+        """One step of OUT = k F + (1 - k) S: F follows the delayed target through the output pole,
+        S follows F through the lag's pole p."""
+        dt = self.time_step
+        fast += dt * self.ota_rate * (target - fast)
+        slow += dt * self.lag_rate * (fast - slow)
+        return fast, slow, self.ota_fraction * fast + (1 - self.ota_fraction) * slow
 
     def register(self, units_on):
         """en and half for a count of units in half units (4.5 is en[3:0] and the half unit)."""
@@ -309,6 +322,8 @@ class Loop:
             i, f = self.index(vreg)
             out = self.lookup(self.out_static, i, f)
             share = self.share_target(out) if self.analog else 0.0
+        # OTA states, both at the static OUT
+        fast = slow = out
         # Conduction, 0 to 1, of en[0] to en[N-1] and then the half unit
         levels = [float(b) for b in controller.bits()]
         conducting, half_conducting = sum(levels[:-1]), levels[-1]
@@ -411,14 +426,15 @@ class Loop:
 
             # INTEGRATION
             # Each analog block is a pole behind its excess delay: OUT follows VREG as it was one
-            # OTA delay ago, the share follows OUT as it was one inner delay ago
+            # OTA delay ago, and then the lag network; the share follows OUT as it was one inner
+            # delay ago
             cap = capacitance[i] + f * (capacitance[i + 1] - capacitance[i])
             if self.analog:
                 out_history.append(out_static[i] + f * (out_static[i + 1] - out_static[i]))
                 out_target = out_history[max(step - self.ota_delay_steps, 0)]
                 delayed_out = outs[max(step - self.inner_delay_steps(share), 0)]
                 share += dt * self.inner_pole_rate(share) * (self.share_target(delayed_out) - share)
-                out += dt * self.ota_rate * (out_target - out)
+                fast, slow, out = self.ota_step(fast, slow, out_target)
                 outs.append(out)
             vreg += dt * current / cap
 
@@ -593,7 +609,7 @@ SCENARIOS = {
     "shed": (ramp([(0, 0.2), (49.5, 0.2), (50.5, 5), (399.5, 5), (400.5, 0.2)]), 1000e-9, ()),
     # A slow ramp takes the share through SAT's trip with MID high, so SAT adds half a unit at a
     # time; before it, a 2 ns load pulse from below the trip lifts the share over it for less than
-    # a cycle (4.1 ns at tt)
+    # a cycle (3.4 ns at tt)
     "sat_hold": (ramp([(0, 0.2), (50, 0.2), (300, 0.45), (399, 0.45), (400, 2.2), (401, 0.45),
                        (600, 0.45), (2000, 2.5)]), 2200e-9, ()),
     # Load moves inside the dead zone only, below SAT's trip: no shift, the register's clock stays

@@ -1,5 +1,6 @@
 import csv
 import json
+import math
 import os
 import subprocess
 import sys
@@ -20,6 +21,17 @@ def run_model(*arguments):
                           capture_output=True, text=True)
 
 
+def linear():
+    with open(LINEAR) as handle:
+        return json.load(handle)
+
+
+def written(tmp_path, parameters):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(parameters))
+    return str(path)
+
+
 # KNOWN ANSWER
 # One 2 mA unit on 500 pF, no analog path. The 1 mA step (10 to 11 ns) pulls VREG down at
 # 2 mV/ns from 1.2 V - 1 mV at 11 ns; LO decides at the 42.5 ns edge (1.136 V), the register moves
@@ -27,7 +39,8 @@ def run_model(*arguments):
 # 2 mV/ns.
 
 def test_linear_ramp_by_hand():
-    parameters = kumrel.load_parameters(LINEAR)
+    parameters = linear()
+    kumrel.check_parameters(parameters)
     load, stop = kumrel.step_load(parameters)
     waveform, rows = kumrel.Loop(parameters, analog=False).run(load, stop, start_vreg=1.2)
     time, vreg = waveform["time"], waveform["vreg"]
@@ -83,24 +96,57 @@ def test_garbled_file_fails():
 @pytest.mark.parametrize("group, key", [("analog", "inner_pole_hz"), ("comparators", "lo_delay_ps"),
                                         ("unit", "on_ma")])
 def test_missing_parameter_fails(tmp_path, group, key):
-    with open(LINEAR) as handle:
-        parameters = json.load(handle)
+    parameters = linear()
     del parameters[group][key]
-    path = tmp_path / "params.json"
-    path.write_text(json.dumps(parameters))
-    result = run_model("droop", "--params", str(path))
+    result = run_model("droop", "--params", written(tmp_path, parameters))
     assert result.returncode != 0
     assert f"{group}.{key}" in result.stderr
 
 
 def test_word_for_a_number_fails(tmp_path):
-    with open(LINEAR) as handle:
-        parameters = json.load(handle)
+    parameters = linear()
     parameters["decap"]["cap_pf"][1] = "500p"
-    path = tmp_path / "params.json"
-    path.write_text(json.dumps(parameters))
     with pytest.raises(kumrel.ModelError, match="decap.cap_pf"):
-        kumrel.load_parameters(str(path))
+        kumrel.load_parameters(written(tmp_path, parameters))
+
+
+# THE OTA'S LAG NETWORK
+# OUT = k F + (1 - k) S: a step in the OTA's target moves OUT by k of it within a few output-pole
+# time constants, and by the rest with the lag's time constant
+
+def test_lag_network_splits_a_step():
+    parameters = linear()
+    parameters["analog"].update(ota_hf_fraction=0.75, ota_lag_hz=1e6, ota_pole_hz=100e6)
+    loop = kumrel.Loop(parameters, time_step=20e-12)
+    lag = 1 / (2 * math.pi * 1e6)
+    fast = slow = 0.0
+    outs = [0.0]
+    for _ in range(int(round(5 * lag / loop.time_step))):
+        fast, slow, out = loop.ota_step(fast, slow, 0.1)
+        outs.append(out)
+
+    def at(t):
+        return outs[int(round(t / loop.time_step))]
+
+    # Ten output-pole time constants (16 ns) after a 100 mV step: k of it, and what the lag has
+    # added in 16 ns
+    assert at(16e-9) == pytest.approx(0.075 + 0.025 * (1 - math.exp(-16e-9 / lag)), abs=0.5e-3)
+    for t in (lag, 2 * lag, 5 * lag):
+        assert at(t) == pytest.approx(0.1 - 0.025 * math.exp(-t / lag), abs=0.2e-3)
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("ota_hf_fraction", 0, "ota_hf_fraction is 0"), ("ota_hf_fraction", 1.2, "ota_hf_fraction is 1.2"),
+    ("ota_lag_hz", -1e6, "a pole is not positive"), ("ota_lag_hz", None, "analog.ota_lag_hz")])
+def test_lag_network_out_of_range_refused(tmp_path, key, value, words):
+    parameters = linear()
+    if value is None:
+        del parameters["analog"][key]
+    else:
+        parameters["analog"][key] = value
+    result = run_model("droop", "--params", written(tmp_path, parameters))
+    assert result.returncode != 0 and result.stdout == ""
+    assert words in result.stderr
 
 
 # CONTROLLER RULES
@@ -230,8 +276,7 @@ def test_half_unit_group_required(tmp_path):
 
 
 def test_odd_unit_count_refused(tmp_path):
-    with open(LINEAR) as handle:
-        parameters = json.load(handle)
+    parameters = linear()
     parameters["controller"]["units"] = 1.25
     with pytest.raises(kumrel.ModelError, match="controller.units"):
         kumrel.check_parameters(parameters)

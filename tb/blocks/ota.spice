@@ -32,9 +32,13 @@ echo ota_current_ua = $&current
 ac dec 40 1e3 1e10
 let gain = vdb(ota_out)
 meas ac gain_dc find gain at=1e3
-let corner_level = gain_dc - 3
+* The lag network takes about 3 dB off between 1 and 2 MHz, so the output pole is read 3 dB
+* under the gain at 10 MHz, above the lag network and below the pole
+meas ac gain_high find gain at=10e6
+let corner_level = gain_high - 3
 meas ac pole_hz when gain=corner_level fall=1
 echo ota_gain_db = $&gain_dc
+echo ota_gain_high_db = $&gain_high
 echo ota_pole_hz = $&pole_hz
 * offset: INP where OUT meets OBAL, against INN at 1.2 V
 dc VSIGNAL 1.15 1.25 0.1m

@@ -78,7 +78,8 @@ echo sat_trip_ma = $&trip_ma
 
 * POLES
 * OTA OUT against VREG, and the share against OTA OUT, at 2% to 80% of the full share (the inner
-* pole moves with the share)
+* pole moves with the share). The OTA's lag network takes its gain from the DC plateau (10 kHz)
+* down to a flat plateau by 10 MHz: its output pole and phase are taken against the 10 MHz one.
 set fractions = ( 0.02 0.07 0.2 0.5 0.8 )
 set labels = ( 2 7 20 50 80 )
 set n = 1
@@ -92,12 +93,21 @@ foreach fraction $fractions
   op
   let share_ua = i(VSHARE) * 1e6
   echo share_$labels[$n]_ua = $&share_ua
-  ac dec 20 1meg 3g
+  ac dec 20 10k 3g
   let ota_gain = mag(v(ota_out))
   let buffer_gm = mag(i(VSHARE) / v(ota_out))
-  meas ac ota_low find ota_gain at=1meg
+  meas ac ota_low find ota_gain at=10k
+  meas ac ota_high find ota_gain at=10meg
   meas ac buffer_low find buffer_gm at=1meg
-  let ota_corner = ota_low / sqrt(2)
+  * LAG NETWORK
+  * (1 + s/z) / (1 + s/p) with p = k z, k the 10 MHz plateau over the DC one: the gain is the
+  * plateaus' geometric mean at f_mid = sqrt(p z), so p = f_mid sqrt(k)
+  let ota_fraction = ota_high / ota_low
+  let ota_middle = sqrt(ota_low * ota_high)
+  set ota_middle_value = "$&ota_middle"
+  meas ac ota_mid when ota_gain=$ota_middle_value fall=1
+  let ota_lag = ota_mid * sqrt(ota_fraction)
+  let ota_corner = ota_high / sqrt(2)
   let buffer_corner = buffer_low / sqrt(2)
   set ota_corner_value = "$&ota_corner"
   set buffer_corner_value = "$&buffer_corner"
@@ -111,6 +121,8 @@ foreach fraction $fractions
   let buffer_ms = buffer_low * 1e3
   echo vreg_$labels[$n]_v = $vreg_value
   echo ota_gain_$labels[$n] = $&ota_low
+  echo ota_hf_gain_$labels[$n] = $&ota_high
+  echo ota_lag_$labels[$n]_hz = $&ota_lag
   echo ota_pole_$labels[$n]_hz = $&ota_pole
   echo buffer_gm_$labels[$n]_ms = $&buffer_ms
   echo buffer_pole_$labels[$n]_hz = $&buffer_pole
