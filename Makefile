@@ -159,9 +159,9 @@ model-studies: model-stability model-limit-cycle model-itae model-static
 # CORNER CROSSINGS (outside CI)
 # Each block's shortest bench at the crossings the sign-off corners leave out; the table is
 # written to doc/crossings.md, misses too, and the target then fails if any row missed.
-# crossings/kumrel_crossings.toml runs every cell from its schematic, so it needs no layout
+# crossings/kumrel_crossings.toml simulates the drawn cells from their extraction, as sign-off does
 .PHONY: crossings
-crossings: rtl
+crossings: $(CIRCUIT)
 	signoff sim crossings/kumrel_crossings.toml unit ota buffer passa comparator ladder clkbuf loop startup \
 		--out $(BUILD)/crossings; status=$$?; \
 	python3 tools/crossings_table.py crossings/kumrel_crossings.toml $(BUILD)/crossings/spec/values.csv doc/crossings.md \
