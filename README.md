@@ -328,7 +328,7 @@ count from the cores it may use). While designing, one bench runs at one corner 
 
 | Block | File | Layout | What it is |
 |---|---|---|---|
-| OTA | `circuits/kumrel_ota.spice` | `layout/kumrel_ota.tcl` | nfet_01v8 pair W 20 L 1 (common centroid) with a PMOS mirror load of L 0.25 (7:5, interdigitated), 30 uA tail from six units of the 5 uA bias mirror; gain set near 21 dB by a res_high_po from OUT to the mirror's diode node; OBAL from a replica leg that tracks the balanced output |
+| OTA | `circuits/kumrel_ota.spice` | `layout/kumrel_ota.tcl` | nfet_01v8 pair W 20 L 1 (common centroid) with a PMOS mirror load of L 0.25 (7:5, interdigitated), 30 uA tail from six units of the 5 uA bias mirror; gain set near 21 dB by a res_high_po from OUT to the mirror's diode node; a lag network from OUT (120 kOhm and a 100 um2 gate) that takes about 2 dB off the gain above 1.5 MHz and leaves the DC gain; OBAL from a replica leg that tracks the balanced output |
 | Shunt buffer | `circuits/kumrel_buffer.spice` | `layout/kumrel_buffer.tcl` | degenerated lvt pair (4:1) on a 20 uA tail from VBN compares OTA OUT with OBAL; a PMOS fold and a 1:13 NMOS mirror pull the share from VG's diode; start-up sinks from VBN; SAT from a share copy against a one-finger replica of a power unit, whose drain a cascode holds at VREG, mirrored 0.25:1 so SAT trips above 1.1 x (half a unit + minimum share), enabled only while the share is high |
 | Analog power device | `circuits/kumrel_passa.spice` | `layout/kumrel_passa.tcl` | pfet W 192 L 0.3 (32 fingers of 6 um), 16 times the buffer's diode finger |
 | Ladder | `circuits/kumrel_ladder.spice` | schematic | 65 res_high_po segments of 20 mV from VREF with end dummies, 60 pF on T122, 40 pF on T120 and T114, T120F through 50 um of res_high_po_0p35 into 2 pF |
@@ -354,7 +354,7 @@ the wrong latch node, and LVS catches it. The PNGs come from `tools/layout_png.p
 
 | Cell | Size | Row on the block alone | Figure (extracted) |
 |---|---|---|---|
-| OTA | 954.0 um2 | gain, OUT against INP at 100 Hz (`tb/cells/ota_gain.spice`), at least 18.5 dB | 20.73 (ss_hot) to 21.27 dB |
+| OTA | 1310.1 um2 | gain, OUT against INP at 100 Hz (`tb/cells/ota_gain.spice`), at least 18.5 dB | 20.73 (ss_hot) to 21.26 dB |
 | Shunt buffer | 669.5 um2 | full share into PASSA's equivalent, IN 0.5 V under OBAL (`tb/cells/buffer_share.spice`), at least 2.65 mA | 2.791 (ss_hot) to 3.381 mA |
 | PASSA | 386.3 um2 | mirror ratio against the buffer's diode at 100 uA (`tb/cells/passa.spice`), 12.8 to 19.2 | 14.17 (ss_hot) to 14.80 |
 | Coarse comparator | 211.6 um2 | CLK rise to Q at 10 mV, 1.14 V (`tb/cells/comparator_delay.spice`), at most 1000 ps | 478 to 979 ps (ss_hot) |
