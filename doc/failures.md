@@ -311,8 +311,8 @@ extracted buffer (`signoff sim signoff/kumrel.toml loop` and `buffer`), while de
      36 mV for mismatch; the SAT trip margin fell to 1.064 in a mismatch sample at ss_cold,
      1.62 V. Not kept.
   The two rows stay in `signoff/pending` with these attempts.
-- **ss_cold_rclow: no loop at 1.5 mA (open).** There is no operating point: the loop's most
-  share is 1.449 mA at VREG 1.14 V (1.464 mA at 1.10 V). The OBAL-side device needs 0.736 V of
+- **ss_cold_rclow: no loop at 1.5 mA (met on the extracted cells).** On the schematics there is
+  no operating point: the loop's most share is 1.449 mA at VREG 1.14 V (1.464 mA at 1.10 V). The OBAL-side device needs 0.736 V of
   VGS and 40 mV across RB, which leaves its tail node at 34 mV against 81 mV of saturation, so
   the tail carries 10.0 of its 20 uA; VG falls to 0.31 V, and the NMOS mirror nears triode.
   1. NMOS mirror 13 to 15 fingers: 80.8 degrees at 1.5 mA there (full share 1.655 mA), but
@@ -328,7 +328,50 @@ extracted buffer (`signoff sim signoff/kumrel.toml loop` and `buffer`), while de
      source_bal track would cross the second fold via. A rework of the buffer's layout would
      let it in; not extracted.
   Its root is OBAL's resistor dependence in the OTA's replica, which a fix there would remove
-  for all three crossings. The row stays in `signoff/pending` with its best figure.
+  for all three crossings. With the drawn cells from their extraction (`make crossings` on
+  db001e0) the full share there is 1.516 mA and the bench finds a loop at 1.5 mA with its OBAL
+  leg at 99% of its tail: 7.3 dB of loop gain at 100 Hz and 113.9 degrees, a loop at the edge of
+  the full share. The row left `signoff/pending`. On the extracted cells ff_hot_rchigh also has
+  no loop at 150 uA (OUT 94 mV under VIN) and starts up in 2035 ns; the circuits of 5eadb17 give
+  the same two points and 2107 ns there.
+
+## Phase margin at VIN 1.98 V on the drawn core
+
+- **Fault.** With the cells extracted, the loop had 46.8 degrees at ss, -40 C, VIN 1.98 V and
+  1 mA of share (48.3 at 500 uA, 47.8 at 1.5 mA) and 49.1 at tt, -40 C, 1.98 V, 1 mA; the
+  schematics gave 56.4 at the worst point (`signoff sim signoff/kumrel.toml loop` with the rows
+  `phase_margin_vin` and `phase_margin_cold`, circuits of 5eadb17). From 1.62 to 1.98 V the
+  buffer's gain from OUT to VG rises about 2 dB at -40 C (its tail leaves triode as OBAL rises)
+  and the crossover with it, 25 to 32 MHz. At 30 MHz the extracted OTA lagged 7.3 degrees more
+  than its schematic and the extracted buffer 2.6 more. OUT carried 16.0 fF of extracted wiring,
+  6.2 fF of it to VIN: its track crossed the mirror row's VIN stripes, and the drain stripes ran
+  beside VIN's for the finger's length. Taking OUT's wiring out of the netlist alone gave back
+  5.5 degrees.
+- **Attempt 1: contacts in local interconnect.** The mirror and pair rows' drain contacts carry
+  local interconnect with first metal only under their vias, VIN's contacts first metal only at
+  their top, and OUT's riser moved clear of MG's: OUT's wiring 10.7 fF, 3.0 fF of it to VIN, and
+  48.4 degrees at the worst point. Kept, but not enough alone.
+- **Attempt 2: a larger tail.** Eight tail units (40 uA), the gain resistor at 81 kOhm and the
+  diode's at 12 kOhm to keep the gain and the balance point, with attempt 1: 52.1 degrees at
+  worst (ss, -40 C, 1.98 V, 1 mA), but the tail alone is then 40 uA against the OTA's 35 uA
+  budget (the crossings' `ota_current` row), and the quiescent current at tt went from 181.9 to
+  191.6 uA. Not kept. Studied on the extracted netlist and not kept either: a lower gain (gain
+  resistor 88 kOhm, 51.9 degrees, but the analog band and the static error about 10% wider), a
+  pair of W 40 and L 0.5 (1.9 degrees more at equal gain, less VDS for the pair at ss_cold,
+  1.62 V) and narrower mirror fingers (more offset).
+- **Fix, attempt 3: a lag network on OUT.** 120 kOhm of res_high_po and a 100 um2 nfet gate
+  (0.69 to 0.77 pF at ss, -40 C) from OUT to VSS, with attempt 1. Above about 1.5 MHz OUT sees
+  the gain resistor in parallel with 120 kOhm, so the gain falls about 2 dB and the output pole
+  rises by as much, while the DC gain, the analog band and the static error stay (29.5 to
+  67.8 mV of band, as before). The crossover at ss, -40 C, 1.98 V, 1 mA comes down to 27 MHz and
+  the worst margin over every loop row is 53.9 degrees (tt, VIN 1.98 V, 40 uA). The cost: 356 um2
+  of OTA, the settling after the step at ss_cold, 1.62 V, phase 0.25 from 215 to 265 ns, and PSR
+  at ss_cold from 10.76 to 10.67 dB. The OTA's block bench and the model bench read the output
+  pole 3 dB under the gain at 10 MHz, above the lag network, since 3 dB under the DC gain now
+  falls inside it; the model carries the lag network as its own pole.
+- **Mismatch draws moved.** The two new devices shift the fixed-seed draws of every device after
+  them, so the buffer bench's worst SAT trip margin is now ss_cold, 1.62 V, sample 3, 1.008
+  (1.120 in sample 1 before); the nominal margin there is 1.1669 before and after.
 
 ## CI time
 
