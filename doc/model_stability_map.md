@@ -6,17 +6,17 @@ scaled about the 1.2 V tap with its 3:1 split (the design's 80 mV is 1.14 to 1.2
 and the clock period changes the comparators' and the register's edges alike. The
 analog path is as measured at the corner.
 
-Parameters: `tests/cases/model_params_tt.json`, written by `python3 model/fit.py` (bench `model`, corner tt, VIN 1.62 V, tree 26de77b).
+Parameters: `tests/cases/model_params_tt.json`, written by `python3 model/fit.py` (bench `model`, corner tt, VIN 1.62 V, tree d088843).
 Command: `make model-stability`.
 
 | Dead zone (mV) | 400 MHz | 300 MHz | 200 MHz | 100 MHz | 50 MHz |
 |---|---|---|---|---|---|
-| 0 | 69 moves, 158.6 mV | 51 moves, 123.3 mV | 35 moves, 74.3 mV | 18 moves, 98.0 mV | 9 moves, 28.3 mV |
-| 10 | 63 moves, 119.9 mV | 50 moves, 112.6 mV | 30 moves, 61.5 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV |
-| 20 | 60 moves, 101.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV |
-| 40 | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV |
-| 80 | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV |
-| 120 | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV |
+| 0 | 63 moves, 200.2 mV | 52 moves, 177.0 mV | 34 moves, 133.8 mV | 18 moves, 96.4 mV | 9 moves, 34.0 mV |
+| 10 | 66 moves, 168.7 mV | 48 moves, 136.4 mV | 32 moves, 85.8 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV |
+| 20 | 60 moves, 128.2 mV | 46 moves, 105.1 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV |
+| 40 | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.6 mV |
+| 80 | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.6 mV |
+| 120 | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.0 mV | 0 moves, 0.6 mV |
 
 ![Stability map](plots/model_stability_map.png)
 

@@ -18,18 +18,18 @@ Command: `make model-static` (parameters from `build/model_corners`, written by
 
 | Corner | VIN (V) | Static error (mV) | C1 trip / full | C2 exits, saturated holds | C3 lowest dip (V) | State |
 |---|---|---|---|---|---|---|
-| tt | 1.62 | 21.9 | 1.282 / 4.217 | 1, 0 | 1.1936 | met |
-| ss_cold | 1.62 | 23.2 | 1.198 / 3.952 | 2, 0 | 1.1942 | met |
-| ss_hot | 1.62 | 22.4 | 1.217 / 5.044 | 1, 0 | 1.1948 | met |
-| ff_cold | 1.62 | 21.9 | 1.366 / 3.531 | 2, 0 | 1.1937 | met |
-| ff_hot | 1.62 | 21.5 | 1.327 / 3.900 | 1, 0 | 1.1928 | met |
-| tt | 1.98 | 20.7 | 1.329 / 2.548 | 2, 0 | 1.1842 | met |
-| ss_cold | 1.98 | 20.1 | 1.259 / 2.826 | 2, 0 | 1.1866 | met |
-| ss_hot | 1.98 | 21.4 | 1.275 / 2.983 | 1, 0 | 1.1843 | met |
-| ff_cold | 1.98 | 21.2 | 1.396 / 2.328 | 2, 0 | 1.1860 | met |
-| ff_hot | 1.98 | 20.9 | 1.381 / 2.385 | 2, 0 | 1.1815 | met |
+| tt | 1.62 | 21.9 | 1.282 / 4.217 | 1, 0 | 1.1882 | met |
+| ss_cold | 1.62 | 23.0 | 1.198 / 3.952 | 2, 0 | 1.1886 | met |
+| ss_hot | 1.62 | 22.4 | 1.217 / 5.044 | 2, 0 | 1.1914 | met |
+| ff_cold | 1.62 | 21.9 | 1.366 / 3.531 | 2, 0 | 1.1882 | met |
+| ff_hot | 1.62 | 21.9 | 1.327 / 3.900 | 1, 0 | 1.1886 | met |
+| tt | 1.98 | 20.8 | 1.329 / 2.548 | 2, 0 | 1.1784 | met |
+| ss_cold | 1.98 | 20.3 | 1.259 / 2.826 | 2, 0 | 1.1807 | met |
+| ss_hot | 1.98 | 20.7 | 1.275 / 2.983 | 2, 0 | 1.1808 | met |
+| ff_cold | 1.98 | 21.3 | 1.396 / 2.328 | 2, 0 | 1.1800 | met |
+| ff_hot | 1.98 | 21.5 | 1.381 / 2.385 | 2, 0 | 1.1769 | met |
 
-Parameter files written on tree 8c2d6bd.
+Parameter files written on tree b9b9070.
 
 ![Static error](plots/model_static_error.png)
 
