@@ -20,33 +20,32 @@ OTA: `ota.ota_offset_mv` (INP at balance less INN, 1.2 V). HI: `comparator.fine_
 
 | Corner | OTA n | OTA mean | OTA sigma | OTA range | HI n | HI mean | HI sigma | HI range |
 |---|---|---|---|---|---|---|---|---|
-| tt | 30 | -5.34 | 2.95 | -10.82 to -0.96 | 30 | 1.64 | 2.53 | -4.54 to 7.46 |
-| ss_cold | 30 | -4.77 | 3.12 | -10.55 to -0.04 | 30 | 3.29 | 2.75 | -2.54 to 10.96 |
-| ss_hot | 30 | -6.94 | 2.93 | -12.32 to -2.53 | 30 | 2.29 | 2.85 | -4.54 to 8.46 |
-| ff_cold | 30 | -3.97 | 3.09 | -9.69 to 0.67 | 30 | 1.68 | 2.44 | -4.04 to 7.46 |
-| ff_hot | 30 | -6.10 | 2.92 | -11.49 to -1.66 | 30 | 1.93 | 2.53 | -4.04 to 7.96 |
+| tt | 30 | -5.24 | 2.48 | -10.24 to -0.38 | 30 | 1.64 | 2.53 | -4.54 to 7.46 |
+| ss_cold | 30 | -4.68 | 2.60 | -9.98 to 0.36 | 30 | 3.29 | 2.75 | -2.54 to 10.96 |
+| ss_hot | 30 | -6.84 | 2.47 | -11.75 to -1.99 | 30 | 2.29 | 2.85 | -4.54 to 8.46 |
+| ff_cold | 30 | -3.87 | 2.58 | -9.14 to 1.18 | 30 | 1.68 | 2.44 | -4.04 to 7.46 |
+| ff_hot | 30 | -6.00 | 2.44 | -10.85 to -1.20 | 30 | 1.93 | 2.53 | -4.04 to 7.96 |
 
 ## Estimate
 
-mV from 1.2 V. Nominal: the steady bench without mismatch at the corner's own VIN (steady bench without mismatch on the circuits of dedc5f7: trip = 0 at each corner's own VIN (signoff sim signoff/kumrel.toml steady --corner C --samples 0) and trip = 1 at VIN 1.98 V (--at trip=1 --at vdd=1.98), the worse of the two per side; the block runs below ran on the same circuits, at 4bba60c (OTA; comparator at tt, ss_cold, ff_hot) and 8c2d6bd (comparator at ss_hot, ff_cold)).
+mV from 1.2 V. Nominal: the steady bench without mismatch at the corner's own VIN (steady bench without mismatch on the circuits of bc14f61: trip = 0 at each corner's own VIN (signoff sim signoff/kumrel.toml steady --corner C --samples 0) and trip = 1 at VIN 1.98 V (--at trip=1 --at vdd=1.98), the worse of the two per side; the OTA runs on db001e0, the same circuits; the comparator runs on bc14f61).
 
 | Corner | Nominal low | Nominal high | 3 sigma OTA | Low side | High side via OTA | High side via HI | Estimate | Margin to 36 mV |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10.51 | 5.81 | 8.85 | 19.36 | 14.66 | 31.25 | 31.25 | 4.75 |
-| ss_cold | 8.32 | 2.03 | 9.37 | 17.69 | 11.40 | 33.53 | 33.53 | 2.47 |
-| ss_hot | 11.06 | 7.09 | 8.79 | 19.85 | 15.88 | 32.84 | 32.84 | 3.16 |
-| ff_cold | 10.55 | 3.80 | 9.27 | 19.82 | 13.07 | 31.01 | 31.01 | 4.99 |
-| ff_hot | 16.73 | 10.20 | 8.75 | 25.48 | 18.95 | 31.50 | 31.50 | 4.50 |
+| tt | 10.71 | 4.56 | 7.44 | 18.15 | 12.00 | 31.25 | 31.25 | 4.75 |
+| ss_cold | 8.48 | 2.03 | 7.81 | 16.29 | 9.84 | 33.53 | 33.53 | 2.47 |
+| ss_hot | 11.44 | 7.09 | 7.41 | 18.85 | 14.50 | 32.84 | 32.84 | 3.16 |
+| ff_cold | 10.66 | 3.80 | 7.75 | 18.41 | 11.55 | 31.01 | 31.01 | 4.99 |
+| ff_hot | 17.03 | 12.52 | 7.32 | 24.35 | 19.84 | 31.50 | 31.50 | 4.50 |
 
-Summary: 3 sigma static error, estimated from block benches, at most 33.5 mV against 36 mV (worst at ss_cold: low side 17.7 mV, high side 33.5 mV), over tt, ss_cold, ss_hot, ff_cold, ff_hot.
+Summary: 3 sigma static error, estimated from block benches, at most 33.5 mV against 36 mV (worst at ss_cold: low side 16.3 mV, high side 33.5 mV), over tt, ss_cold, ss_hot, ff_cold, ff_hot.
 
 ## Runs
 
 ```
-signoff sim signoff/kumrel.toml ota --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30 -j 3 --out build/static_estimate/ota
-signoff sim signoff/kumrel.toml comparator --corner tt,ss_cold,ff_hot --samples 30 -j 3 --out build/static_estimate/comparator
-signoff sim signoff/kumrel.toml comparator --corner ss_hot,ff_cold --samples 30 -j 4 --out build/static_estimate/comparator_more
+signoff sim signoff/kumrel.toml ota --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30 -j 4
+signoff sim signoff/kumrel.toml comparator --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30 -j 3
 ```
 
-- OTA: `build/static_estimate/ota`
-- Comparator: `build/static_estimate/comparator`, `build/static_estimate/comparator_more`
+- OTA: `/tmp/n_ota30`
+- Comparator: `/tmp/n_comp30`
