@@ -4,8 +4,9 @@ Design review table
 Every finding of the plan's design review (R1 to R9), of the second review of the plan (S1 to
 S3), of the second round on the plan (T1 to T5), of the third round on the extracted design (U1 to
 U5, and the second read's findings, W1 to W6 here) and of the review of the plan's third revision
-(V1 to V5), with its failing case, its severity, the fix taken (or the reason for none), the test
-or run that covers it, and its state.
+(V1 to V5), and of the later finding on the extracted loop at VIN 1.98 V (X1), with its failing
+case, its severity, the fix taken (or the reason for none), the test or run that covers it, and
+its state.
 "CI" is ``signoff run signoff/kumrel.toml`` as ``.ci/run`` runs it on the extracted core; its
 figures are those of the README's results table, which names the run. "Crossings" is
 ``make crossings`` (``doc/crossings.md``).
@@ -31,12 +32,12 @@ figures are those of the README's results table, which names the run. "Crossings
        ss_cold, VIN 1.62 V, outside CI); ``make model-static`` (the loop model over a 50 uA load
        sweep up and down at every corner and both VIN ends: no hold ends with the share saturated
        and VREG in the zone, outside CI)
-     - Built. Static error met at every corner with mismatch, 17.7 mV at worst, and the ramp
-       row 20.4 mV (CI run of 5f52449). The sweep across the unit steps near 10 mA stays within
+     - Built. Static error met at every corner with mismatch, 17.3 mV at worst, and the ramp
+       row 21.6 mV (CI run of bc14f61). The sweep across the unit steps near 10 mA stays within
        6.0 mV of 1.2 V at ss_hot (10 to 12 units) and 4.9 mV at ss_cold (12 to 14 units),
        against 36 mV (``make sweep`` on 5f52449's circuits). The model finds no saturated hold
-       at any corner or VIN end, and a static error of 20.1 to 23.2 mV
-       (doc/model_static_error.md, on 8c2d6bd)
+       at any corner or VIN end, and a static error of 20.3 to 23.0 mV
+       (doc/model_static_error.md, on b9b9070)
    * - R2
      - MID on the gated clock gives the first step of an excursion a stale direction
      - Medium
@@ -67,9 +68,9 @@ figures are those of the README's results table, which names the run. "Crossings
        edges; recovery at both VIN ends
      - CI rows recovery_zone, recovery_settle; pytest case ``droop_redip``; ``make model-static``
        and ``make model-itae`` (zone exits after the step in the loop model, every corner)
-     - Met: 58 ns and 215 ns at worst, and at most two zone exits in each of the 40 runs (CI
-       run of 5f52449, with the half unit and the controller's 2.5 ns output delay; the run of 34f9034, with 1 ns, had three exits in three
-       runs)
+     - Met: 58 ns and 265 ns at worst, and at most two zone exits in each of the 40 runs (CI
+       run of bc14f61, with the half unit and the controller's 2.5 ns output delay; the run of
+       34f9034, with 1 ns, had three exits in three runs)
    * - R6
      - The co-simulated controller is too ideal
      - Medium
@@ -87,7 +88,7 @@ figures are those of the README's results table, which names the run. "Crossings
      - Offsets split by role: a fine cell for HI, a coarse one for LO and MID; MID clocked only
        with SAT
      - ``comparator`` bench with mismatch; CI row quiescent on the extracted core
-     - Met on the extracted core: 181.9 uA (CI run of 5f52449), 220.8 uA before MID's clock
+     - Met on the extracted core: 181.9 uA (CI run of bc14f61), 220.8 uA before MID's clock
        was gated. The comparators still exceed their 30 uA each (pending
        ``budget:comparators``)
    * - R8
@@ -127,22 +128,24 @@ figures are those of the README's results table, which names the run. "Crossings
      - Reset bench: no gated clock edge with SAT high and MID low; CI row ctrl_bench (any falling
        edge of the gated clock in a cycle the rules leave idle is a failure; the enable slip of
        S3, SAT alone in place of SAT and MID, was caught there in a trial run)
-     - Fixed; ctrl_bench 0 failures over 1275 cycles, 881 of them idle (CI run of 5f52449)
+     - Fixed; ctrl_bench 0 failures over 1275 cycles, 863 of them idle (CI run of bc14f61)
    * - T1
      - No SAT trip can meet C1 while the full share at ff_cold is near one unit
      - High
      - Full share at least 1.1 x the trip in every sample; OTA offset back towards 2 mV
      - CI rows full_share_margin, sat_trip_margin (five corners, both VIN ends, 3 samples);
        ``buffer`` bench prints Iu, trip and full share
-     - Met: full share at least 1.767 times 1.1 x the trip (CI run of 5f52449). OTA sigma(Vos)
-       2.92 to 3.12 mV against 2 (30 samples a corner, extracted; pending ``budget:ota_offset``)
+     - Met: full share at least 1.936 times 1.1 x the trip (CI run of bc14f61). OTA sigma(Vos)
+       2.44 to 2.60 mV against 2 (30 samples a corner, extracted, on db001e0; pending
+       ``budget:ota_offset``)
    * - T2
      - A trip set as a fraction of the full share fails at the slow corners
      - High
      - Trip referred to a unit replica, on only while the share is high
      - CI row sat_trip_margin; CI row ramp; crossings
-     - Met at every corner with mismatch (1.120 at worst against the half unit, CI run of
-       5f52449) and at every crossing (1.187 at worst); the ramp row is met (20.4 mV)
+     - Met at every corner with mismatch (1.008 at worst against the half unit, ss_cold,
+       1.62 V, sample 3; CI run of bc14f61) and at every crossing (1.161 at worst, extracted);
+       the ramp row is met (21.6 mV)
    * - T3
      - CI cannot finish in 120 minutes on two cores
      - High
@@ -167,8 +170,8 @@ figures are those of the README's results table, which names the run. "Crossings
      - Wire estimates on every net between blocks in the top (kept after drawing); 55 degrees
        on schematics
      - CI rows phase_margin, phase_margin_full with the extracted cells
-     - Met: 52.0 degrees extracted at worst (ff_cold, 40 uA, CI run of 5f52449); 59.8 on
-       schematics before the drawing
+     - Met: 54.6 degrees extracted at worst (ff_cold, 40 uA), 53.9 over every loop row (tt,
+       VIN 1.98 V, 40 uA; CI run of bc14f61); 59.8 on schematics before the drawing
    * - T5
      - SAT reaches the register unsynchronised
      - High
@@ -178,7 +181,7 @@ figures are those of the README's results table, which names the run. "Crossings
        (model/kumrel.py, pytest case test_sat_adds_after_k_edges_through_two_flops); CI row
        ctrl_bench replays the model's five traces (droop, shed, SAT hold, dead zone, reset)
        through the RTL, SAT adds included
-     - Fixed; ctrl_bench 0 failures (CI run of 5f52449)
+     - Fixed; ctrl_bench 0 failures (CI run of bc14f61)
    * - U1
      - Static error misses between the watched loads at ff_hot: 2 to 2.5 mA reached from below,
        carried by the analog path alone, VREG 1.1671 V at 2.49 mA (32.9 mV nominal, about 40 mV
@@ -191,12 +194,11 @@ figures are those of the README's results table, which names the run. "Crossings
      - CI rows static_error_trip, trip_no_chatter_shifts, trip_no_chatter_ripple,
        trip_analog_alone (five corners, VIN 1.98 V, 2 samples), ramp, sat_trip_margin;
        ``make static-estimate`` (``doc/static_error_estimate.md``, outside CI)
-     - Met in the CI run of 5f52449: static_error_trip 23.1 mV at worst (ff_hot, VIN 1.98 V,
-       sample 2; aim 27 and 29 mV met), no shift and 0.37 mV of ripple at the trip, no unit on;
-       ramp 20.4 mV (ff_hot). 3 sigma estimate from 30 OTA and HI samples a corner: 33.5 mV at
-       worst (ss_cold, HI's branch; ``doc/static_error_estimate.md``). In that run the plain
-       steady rows missed at ss_hot sample 1 (a late SAT add in the 10 mA window); the deck
-       holds 10 mA longer since dedc5f7 (``doc/failures.md``)
+     - Met in the CI run of bc14f61: static_error_trip 16.9 mV at worst (ff_hot, VIN 1.98 V,
+       sample 1; aim 27 and 29 mV met), no shift and 0.77 mV of ripple at the trip, no unit on;
+       ramp 21.6 mV (ff_hot); the plain steady rows with no shift. 3 sigma estimate from 30 OTA
+       and HI samples a corner: 33.5 mV at worst (ss_cold, HI's branch;
+       ``doc/static_error_estimate.md``)
    * - U2
      - The quiescent row is met with MID idle (MID clocked adds 36.0 uA, 217.9 uA at tt)
      - Medium
@@ -204,7 +206,7 @@ figures are those of the README's results table, which names the run. "Crossings
        register; the README and datasheet state, beside the row, that MID is idle, and the figure
        with MID clocked. Goal: 200 uA with all three clocked, the next work's
      - CI row quiescent; comparator bench (the coarse cell's supply current at 200 MHz)
-     - Met with MID idle: 181.9 uA (CI run of 5f52449); about 218 uA with MID clocked (the
+     - Met with MID idle: 181.9 uA (CI run of bc14f61); about 218 uA with MID clocked (the
        coarse cell's 36.2 uA at 1.22 V, comparator bench at tt on 8c2d6bd's circuits). The
        200 uA goal with all three clocked is open
    * - U3
@@ -214,11 +216,11 @@ figures are those of the README's results table, which names the run. "Crossings
      - Full share read at VREG 1.14 V; loop rows at each corner's own SAT trip and at 95% of the
        full share; the analog band from the loop bench's closed-loop operating points
      - CI rows phase_margin, phase_margin_full, phase_margin_trip
-     - Built: full share read at 1.14 V; margins at the trip 52.8 to 63.4 degrees and at 95% of
-       the full share 78.0 to 81.9 (CI run of 5f52449). The analog band from the loop's operating
+     - Built: full share read at 1.14 V; margins at the trip 62.2 to 69.7 degrees and at 95% of
+       the full share 79.5 to 82.4 (CI run of bc14f61). The analog band from the loop's operating
        points, 29.5 to 67.8 mV to 95% of the full share, misses 15 mV (pending
-       ``budget:analog_band``); the 55-degree aim is missed at tt, ss_cold and ff_cold, no
-       attempt made
+       ``budget:analog_band``); the 55-degree aim is missed only at 40 uA at ff_cold (54.6) and at
+       tt with VIN 1.98 V (53.9)
    * - U4
      - Comparator-to-register timing is unbounded at small overdrive (below about 0.8 mV the
        gate latch or register can take a late flag at the slow corners)
@@ -285,8 +287,8 @@ figures are those of the README's results table, which names the run. "Crossings
      - Only the replica ratio moves; the tail stays; full share at least 1.7 mA in every sample
        at every corner
      - CI rows full_share_margin, sat_trip_margin, phase_margin (1.5 mA)
-     - Met: the buffer's full share at least 1.756 mA in every sample (ss_cold, 1.62 V), full
-       share margin at least 1.767, the 1.5 mA loop point met at every corner (CI run of 5f52449)
+     - Met: the buffer's full share at least 1.730 mA in every sample (ss_cold, 1.62 V), full
+       share margin at least 1.936, the 1.5 mA loop point met at every corner (CI run of bc14f61)
    * - V2
      - Faster shedding near HI undershoots into LO on the specified step (ss_cold, 1.62 V)
      - High
@@ -317,3 +319,9 @@ figures are those of the README's results table, which names the run. "Crossings
      - ``.ci/run`` on two cores; README, "Simulation time"
      - Met on two cores: 184.8 core-minutes, 93.6 minutes (CI run of 5f52449); the trip holds
        took 12.5 core-minutes
+   * - X1
+     - Phase margin 46.8 degrees at ss, -40 C, VIN 1.98 V, 1 mA, extracted
+     - Medium
+     - OTA contacts in local interconnect; lag network on OUT
+     - CI rows phase_margin_vin, phase_margin_cold
+     - Met: 53.9 degrees at worst (CI run of bc14f61)

@@ -57,40 +57,38 @@ The datasheet, with every row's source, the noise estimate and the main curves, 
 Every figure below is from transistor-level ngspice with the OTA, the shunt buffer, PASSA and both
 comparator cells simulated from their C-only extraction and the ladder, the power units and the
 clock buffer from their schematics (signoff's own table says "on the schematic" while any cell
-has no layout), from the CI run of `.ci/run` on a clean clone of `5f52449` on two cores
-(`taskset -c 0,1`-style, signoff 1.6c, 2026-12-23), unless the row says otherwise. In that run
-the five cell configurations ended SIGNOFF PASS and the whole circuit SIGNOFF FAIL: 25 of 27
-rows met, and the two steady rows missed in one mismatch sample at ss_hot, where the last of
-SAT's half-unit adds after the ramp to 10 mA came 33 ns inside the 10 mA window (one shift,
-6.67 mV of ripple; `doc/failures.md`, "The last SAT add inside the 10 mA window"). `dedc5f7`
-holds 10 mA 0.2 us longer before its window, and with it the 23 runs of the two rows moved no unit
-("Known misses" below); a CI run of `dedc5f7` on two cores was started after it, and what it
-had shown when this work stopped is in the issue's closing note. Corners are tt (1.8 V,
-27 C), ss at 1.62 V cold (-40 C) and hot (125 C), and ff at 1.98 V cold and hot; mismatch rows
-draw fixed-seed samples.
+has no layout), from the CI run of `.ci/run` on a clean clone of `bc14f61` on two cores
+(`taskset -c 0,1`, empty HOME, signoff 1.6c, 2026-12-24), unless the row says otherwise. In that
+run the whole circuit and the five cell configurations ended SIGNOFF PASS: every row is met but
+the PSR stretch row, which gates nothing. Corners are tt (1.8 V, 27 C), ss at 1.62 V cold (-40 C)
+and hot (125 C), and ff at 1.98 V cold and hot; the loop rows `phase_margin_vin` and
+`phase_margin_cold` add VIN 1.98 V at every corner and tt at -40 C. Mismatch rows draw fixed-seed
+samples.
 
-| Row | Limit | Worst | Where | State (CI run of 5f52449) |
+| Row | Limit | Worst | Where | State (CI run of bc14f61) |
 |---|---|---|---|---|
-| Droop at tt, VIN 1.62 V, every clock phase | <= 300 mV | 117.7 mV | tt phase=0.25 | met |
+| Droop at tt, VIN 1.62 V, every clock phase | <= 300 mV | 119.1 mV | tt phase=0.25 | met |
 | Droop at every corner, VIN 1.62 V | <= 300 mV | 160.6 mV | ss_cold phase=0.25 | met (stretch 200 met) |
 | Recovery above 1.14 V (last crossing), both VIN ends | <= 150 ns | 58.4 ns | ss_cold phase=0.25 | met |
-| Settling within 12 mV of the final value, both VIN ends | <= 600 ns | 215.5 ns | ss_cold phase=0.25 | met |
-| Static error at 0.1, 2 and 10 mA, tt, both VIN ends, 4 samples | <= 36 mV | 15.0 mV | tt vdd=1.62 sample 2 | met |
-| Static error at 0.1, 2 and 10 mA, every corner, 3 samples (project row) | <= 36 mV | 17.7 mV | ff_hot sample 3 | met |
-| Static error at 95% of the corner's own SAT trip, from below, VIN 1.98 V, 2 samples (project row `static_error_trip`) | <= 36 mV | 23.1 mV | ff_hot sample 2 | met (aim 27 low, 29 high: met) |
-| Error on the 0.1 to 10 mA ramp in 3 us (project row) | <= 36 mV | 20.4 mV | ff_hot | met |
-| Controller shifts in 1 us of steady state, every corner, 3 samples | 0 | 1 | ss_hot sample 1 | missed (deck mended in dedc5f7) |
-| VREG ripple in 1 us of steady state, every corner, 3 samples | <= 5 mV | 6.67 mV | ss_hot sample 1 | missed (the same shift) |
-| Shifts, ripple and units on at 95% of the trip (project rows) | 0, <= 5 mV, 0 | 0, 0.37 mV, 0 | | met |
-| Phase margin, 40 uA to 1.5 mA of analog share | >= 50 deg | 52.0 deg | ff_cold, 40 uA | met |
-| Phase margin at each corner's own SAT trip (project row) | >= 50 deg | 52.8 deg | ff_cold | met |
-| Phase margin at 95% of each corner's full share (project row) | >= 50 deg | 78.0 deg | ff_hot | met |
-| SAT trip over 1.1 x (half unit + minimum share), both VIN ends, 3 samples (project row) | >= 1 | 1.120 | ss_cold vdd=1.62 sample 1 | met |
-| Full share over 1.1 x the SAT trip, both VIN ends, 3 samples (project row) | >= 1 | 1.767 | ff_cold vdd=1.98 sample 3 | met |
-| Buffer start-up from zero load | <= 1000 ns | 608.9 ns | ss_cold | met |
+| Settling within 12 mV of the final value, both VIN ends | <= 600 ns | 264.5 ns | ss_cold phase=0.25 | met |
+| Static error at 0.1, 2 and 10 mA, tt, both VIN ends, 4 samples | <= 36 mV | 14.4 mV | tt vdd=1.98 sample 3 | met |
+| Static error at 0.1, 2 and 10 mA, every corner, 3 samples (project row) | <= 36 mV | 17.3 mV | ff_hot sample 3 | met |
+| Static error at 95% of the corner's own SAT trip, from below, VIN 1.98 V, 2 samples (project row `static_error_trip`) | <= 36 mV | 16.9 mV | ff_hot sample 1 | met (aim 27 low, 29 high: met) |
+| Error on the 0.1 to 10 mA ramp in 3 us (project row) | <= 36 mV | 21.6 mV | ff_hot | met |
+| Controller shifts in 1 us of steady state, every corner, 3 samples | 0 | 0 | | met |
+| VREG ripple in 1 us of steady state, every corner, 3 samples | <= 5 mV | 0.89 mV | ss_cold sample 2 | met |
+| Shifts, ripple and units on at 95% of the trip (project rows) | 0, <= 5 mV, 0 | 0, 0.77 mV, 0 | | met |
+| Phase margin, 40 uA to 1.5 mA of analog share | >= 50 deg | 54.6 deg | ff_cold, 40 uA | met |
+| Phase margin at VIN 1.98 V, 40 uA to 1.5 mA and 1 mA, every corner (project row `phase_margin_vin`) | >= 50 deg | 53.9 deg | tt, 1.98 V, 40 uA | met |
+| Phase margin at tt, -40 C, VIN 1.98 V, 40 uA to 1.5 mA and 1 mA (project row `phase_margin_cold`) | >= 50 deg | 54.7 deg | 40 uA | met |
+| Phase margin at each corner's own SAT trip (project row) | >= 50 deg | 62.2 deg | ff_cold | met |
+| Phase margin at 95% of each corner's full share (project row) | >= 50 deg | 79.5 deg | ff_hot | met |
+| SAT trip over 1.1 x (half unit + minimum share), both VIN ends, 3 samples (project row) | >= 1 | 1.008 | ss_cold vdd=1.62 sample 3 | met |
+| Full share over 1.1 x the SAT trip, both VIN ends, 3 samples (project row) | >= 1 | 1.936 | ff_cold vdd=1.98 sample 2 | met |
+| Buffer start-up from zero load | <= 1000 ns | 619.0 ns | ss_cold | met |
 | Quiescent current at 0.1 mA, tt, MID idle | <= 200 uA | 181.9 uA | tt | met |
-| PSR at 1 MHz and 5 mA, stretch | >= 12 dB | 10.76 dB | ss_cold | stretch missed |
-| Model droop at tt, VIN 1.62 V, every clock phase (loop model) | <= 300 mV | 121.4 mV | tt phase=0.25 | met |
+| PSR at 1 MHz and 5 mA, stretch | >= 12 dB | 10.67 dB | ss_cold | stretch missed |
+| Model droop at tt, VIN 1.62 V, every clock phase (loop model) | <= 300 mV | 124.1 mV | tt phase=0.25 | met |
 | Controller bench against the model: failed checks | 0 | 0 | | met |
 | Controller reset test in Icarus | 0 unknown | 0 | | met |
 | Controller setup and hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.050 and 0.224 ns | slow, fast | met |
@@ -99,54 +97,71 @@ draw fixed-seed samples.
 The planted faults (OTA inputs exchanged, a power unit drawn one finger wide, the controller's
 shed counter wrapping late, and in the comparator's configuration a layout fault) were each caught.
 
-After the 0.2 to 5 mA step at VIN 1.62 V the droop is 101.7 to 117.7 mV at tt over the four clock
+After the 0.2 to 5 mA step at VIN 1.62 V the droop is 103.2 to 119.1 mV at tt over the four clock
 phases and 160.6 mV at worst (ss_cold, phase 0.25); VREG is back above 1.14 V within 58 ns and
-within 12 mV of its final value within 215 ns. In steady state at 0.1, 2 and 10 mA the static
-error is at most 15.0 mV at tt with mismatch over both VIN ends and 17.7 mV at any corner. At the
+within 12 mV of its final value within 265 ns. In steady state at 0.1, 2 and 10 mA the static
+error is at most 14.4 mV at tt with mismatch over both VIN ends and 17.3 mV at any corner. At the
 load where it is worst, 95% of each corner's own SAT trip reached from below, with no unit on and
-the analog path carrying the whole load, it is 4.4 to 23.1 mV (ff_hot, VIN 1.98 V, sample 2);
-the ramp row's worst is 20.4 mV. A 3 sigma estimate from the OTA's and HI's block benches is in
-`doc/static_error_estimate.md` (an estimate, not a row). The quiescent current at 0.1 mA is
-181.9 uA with MID idle (its clock gated while SAT is low, as it is at 0.1 mA): 168.7 uA of
-transistors in the transient and 13.2 uA estimated for the controller from the kit's typical
-Liberty. With MID clocked too it would be about 218 uA: the coarse cell draws 36.2 uA at 1.22 V
-clocked at 200 MHz (`signoff sim signoff/kumrel.toml comparator --corner tt`, circuits of
-8c2d6bd). The bench's 1.3 V reference supplies 12.4 to 17.5 uA to the ladder over the corners
-and must have a source impedance under 61 ohm to keep every tap within 1 mV (`make reference` on
-8c2d6bd's circuits; datasheet, "Reference"). PSR at 1 MHz and 5 mA is 10.8 dB (ss_cold) to
-21.9 dB, under the 12 dB stretch at ss_cold.
+the analog path carrying the whole load, it is 7.5 to 16.9 mV (ff_hot, VIN 1.98 V, sample 1);
+the ramp row's worst is 21.6 mV. A 3 sigma estimate from the OTA's and HI's block benches is in
+`doc/static_error_estimate.md` (an estimate, not a row): 33.5 mV at worst (ss_cold, HI's
+branch). The quiescent current at 0.1 mA is 181.9 uA with MID idle (its clock gated while SAT is
+low, as it is at 0.1 mA): 168.7 uA of transistors in the transient and 13.2 uA estimated for the
+controller from the kit's typical Liberty. With MID clocked too it would be about 218 uA: the
+coarse cell draws 36.2 uA at 1.22 V clocked at 200 MHz (`signoff sim signoff/kumrel.toml
+comparator --corner tt`, circuits of 8c2d6bd). The bench's 1.3 V reference supplies 12.4 to
+17.5 uA to the ladder over the corners and must have a source impedance under 61 ohm to keep
+every tap within 1 mV (`make reference` on 8c2d6bd's circuits; datasheet, "Reference"). PSR at
+1 MHz and 5 mA is 10.7 dB (ss_cold) to 25.9 dB, under the 12 dB stretch at ss_cold.
 
 ### Analog loop
 
 Phase margin in degrees and unity-gain frequency in MHz from the `loop` bench (controller in
 reset, units off, Tian probe at the OTA's input, extracted cells with the top's wire loads), at
 the locked shares, at each corner's own SAT trip and at 95% of its full share (read at VREG
-1.14 V), CI run of 5f52449; VREG is the closed-loop operating point:
+1.14 V), CI run of bc14f61; VREG is the closed-loop operating point:
 
 | Corner | 40 uA | 150 uA | 500 uA | 1.5 mA | SAT trip | 95% of full share |
 |---|---|---|---|---|---|---|
-| tt | 56.0 / 4.4 | 60.3 / 10.5 | 54.7 / 21.0 | 55.5 / 27.0 | 53.6 / 25.9 at 0.925 mA | 81.1 / 8.2 at 3.06 mA |
-| ss_cold | 61.0 / 5.1 | 61.1 / 12.8 | 54.9 / 22.4 | 61.3 / 20.3 | 55.1 / 21.5 at 0.452 mA | 81.0 / 6.5 at 1.88 mA |
-| ss_hot | 67.8 / 2.4 | 65.1 / 7.1 | 61.4 / 14.7 | 65.4 / 16.9 | 61.6 / 15.1 at 0.540 mA | 81.9 / 7.0 at 2.78 mA |
-| ff_cold | 52.0 / 5.8 | 58.9 / 13.6 | 53.9 / 24.9 | 53.3 / 34.0 | 52.8 / 33.7 at 1.367 mA | 79.3 / 11.4 at 3.26 mA |
-| ff_hot | 60.9 / 2.8 | 64.2 / 6.9 | 60.9 / 15.6 | 63.4 / 20.5 | 63.4 / 20.5 at 1.460 mA | 78.0 / 10.5 at 3.54 mA |
+| tt | 57.5 / 3.7 | 65.3 / 8.6 | 62.7 / 17.1 | 64.1 / 22.1 | 62.6 / 21.2 at 0.925 mA | 81.6 / 6.7 at 3.06 mA |
+| ss_cold | 62.7 / 4.2 | 66.6 / 10.6 | 62.9 / 18.4 | 67.9 / 16.8 | 62.9 / 17.7 at 0.452 mA | 80.9 / 5.5 at 1.88 mA |
+| ss_hot | 66.1 / 2.1 | 68.0 / 5.9 | 67.4 / 12.0 | 71.2 / 13.7 | 67.7 / 12.3 at 0.540 mA | 82.4 / 5.8 at 2.78 mA |
+| ff_cold | 54.6 / 4.8 | 64.5 / 11.2 | 62.1 / 20.3 | 62.6 / 27.9 | 62.2 / 27.7 at 1.367 mA | 80.6 / 9.3 at 3.26 mA |
+| ff_hot | 59.5 / 2.4 | 66.4 / 5.6 | 66.7 / 12.5 | 69.7 / 16.4 | 69.6 / 16.5 at 1.460 mA | 79.5 / 8.5 at 3.54 mA |
 
-The analog band from the same operating points: VREG moves 29.5 (ss_cold) to 67.8 mV (ff_hot)
-from 40 uA to 95% of the full share, and 9.0 to 32.1 mV from 40 uA to the SAT trip, the most
-share the loop holds in steady state; the plan's 15 mV and 1.178 V low end are missed (pending
-`budget:analog_band`). The architecture aims at 55 degrees on the extracted core at every corner
-and share: it is missed at tt (53.6 at the trip, 54.7 at 500 uA), ss_cold (54.9 at 500 uA) and
-ff_cold (52.0 to 53.9 at four points). No attempt at that aim was made in this work; the row's
-50 degrees is met everywhere.
+At VIN 1.98 V the buffer's gain and the crossover are highest, and most of all at -40 C. The
+rows `phase_margin_vin` (every corner at 1.98 V) and `phase_margin_cold` (tt at -40 C and
+1.98 V) add 1 mA of share, the lowest point there (same run):
+
+| Corner, VIN 1.98 V | 40 uA | 150 uA | 500 uA | 1 mA | 1.5 mA |
+|---|---|---|---|---|---|
+| tt | 53.9 / 3.9 | 63.3 / 8.8 | 60.8 / 18.0 | 60.2 / 23.1 | 61.4 / 24.6 |
+| tt, -40 C | 54.7 / 4.8 | 62.6 / 11.7 | 59.7 / 21.1 | 59.0 / 26.8 | 60.1 / 28.5 |
+| ss_cold | 55.1 / 4.8 | 61.1 / 12.0 | 57.8 / 21.6 | 57.2 / 27.2 | 58.1 / 28.6 |
+| ss_hot | 66.0 / 1.9 | 65.4 / 6.0 | 62.9 / 13.9 | 63.6 / 17.3 | 65.6 / 17.7 |
+| ff_cold | 54.6 / 4.8 | 64.5 / 11.2 | 62.1 / 20.3 | 61.5 / 26.1 | 62.6 / 27.9 |
+| ff_hot | 59.5 / 2.4 | 66.4 / 5.6 | 66.7 / 12.5 | 67.9 / 15.7 | 69.7 / 16.4 |
+
+The OTA's lag network (120 kOhm and a 100 um2 gate from OUT to VSS) takes about 2 dB off its gain
+above 1.5 MHz and leaves the DC gain, so the crossover comes down (27 MHz at ss_cold, 1.98 V,
+1 mA) while the analog band and the static error stay. The analog band from the operating points
+above: VREG moves 29.5 (ss_cold) to 67.8 mV (ff_hot) from 40 uA to 95% of the full share, and
+9.0 to 32.1 mV from 40 uA to the SAT trip, the most share the loop holds in steady state; the
+plan's 15 mV and 1.178 V low end are missed (pending `budget:analog_band`). The architecture aims
+at 55 degrees on the extracted core at every corner and share: it is met everywhere but at 40 uA
+at ff_cold (54.6) and at tt with VIN 1.98 V (53.9, and 54.7 at -40 C); the rows' 50 degrees is met
+everywhere.
 
 ### No chattering (C1)
 
 The `buffer` bench prints, per corner, VIN end and mismatch sample, the unit and half-unit
-currents, the SAT trip and the loop's full share. In the CI run of 5f52449, with three samples at
-each of the five corners and both VIN ends, the trip is at least 1.120 times 1.1 x (Ih + minimum
-share), Ih the half unit's current, SAT's step, and the full share at least 1.767 times 1.1 x the
-trip; the buffer's full share is at least 1.756 mA in every sample (ss_cold, 1.62 V). No steady
-run at 95% of the trip shifts a unit in its 1 us window.
+currents, the SAT trip and the loop's full share. In the CI run of bc14f61, with three samples at
+each of the five corners and both VIN ends, the trip is at least 1.008 times 1.1 x (Ih + minimum
+share), Ih the half unit's current, SAT's step, and the full share at least 1.936 times 1.1 x the
+trip; the buffer's full share is at least 1.730 mA in every sample (ss_cold, 1.62 V). The trip's
+worst sample is a new draw: the OTA's two lag-network devices shift the fixed-seed draws of the
+buffer's devices, and the nominal margin at ss_cold, 1.62 V, is 1.167 as before. No steady run
+at 95% of the trip shifts a unit in its 1 us window.
 
 ### Unit current table
 
@@ -170,14 +185,18 @@ needed.
 
 `make crossings` runs each block's shortest bench once at the crossings that the five corners
 leave out (ss cold at 1.98 V, ff hot at 1.62 V, sf and fs at both VIN ends, ss and ff against the
-opposite resistor and capacitor corner), on the schematics, outside CI; `doc/crossings.md` holds
-the table, made on 4bba60c (the circuits of this issue's CI run). Three figures miss there and are
-listed in `signoff/pending` under `crossing:`, each with three recorded attempts in
-`doc/failures.md` ("Corner crossings: the buffer's range"), none kept: no loop at 1.5 mA of share
-at ss cold with low resistors (the loop's most share there is 1.447 mA), and no loop at 40 uA of
-share and a start-up of 2355 ns at ff hot with high resistors. Every other figure is met there:
-SAT trip margin 1.187 to 1.316 and full-share margin 2.405 to 4.573 with the half unit, phase
-margin 56.9 to 80.9 degrees at the points that have a loop.
+opposite resistor and capacitor corner), with the drawn cells from their extraction as sign-off
+runs them, outside CI; `doc/crossings.md` holds the table, made on db001e0 (the circuits of the CI
+run of bc14f61; only documents differed in the tree). Three figures miss there and are listed in
+`signoff/pending` under `crossing:`: no loop at 40 or 150 uA of share and a start-up of 2035 ns at
+ff hot with high resistors, each with three recorded attempts in `doc/failures.md` ("Corner
+crossings: the buffer's range"), none kept, and a clock edge of 209 ps against 200 ps at ss cold
+with low resistors, where the clock buffer now drives the comparators' extracted clock pins (no
+attempt made). The 1.5 mA point at ss cold with low resistors, missed on the schematics, has a
+loop on the extracted cells, at the edge of its full share (7.3 dB of loop gain at 100 Hz).
+Every other figure is met there: SAT trip margin 1.161 to 1.320 and full-share margin 2.398 to
+4.588, phase margin 53.3 to 113.9 degrees at the points that have a loop, 55.1 at worst at ss cold
+with VIN 1.98 V (57.2 at 1 mA).
 
 ### Sweep across one unit step
 
@@ -198,23 +217,23 @@ share, SAT at its measured trip through the two-flop synchroniser, and the regis
 falling edges by the RTL's rules. The `model` bench (`model/fit.py`, a command bench) simulates
 the blocks' decks in `tb/model/` through signoff's header and netlist at the run's corner, fits
 every parameter from them, and prints the droop, recovery, settling, zone exits and ITAE for each
-clock phase. At tt, VIN 1.62 V, the model's droop is 105.1, 121.4, 115.9 and 110.5 mV at phases
-0, 0.25, 0.5 and 0.75, against the transistors' 101.7, 117.7, 112.4 and 107.1 mV: 3.1 to 3.3% high
-at every phase (CI run of 5f52449). Outside CI, `make model-studies` writes:
+clock phase. The OTA's lag network enters as OUT = k F + (1 - k) S, F behind the output pole and
+S behind the lag's pole, k its gain above the network over the DC gain. At tt, VIN 1.62 V, the
+model's droop is 107.8, 124.1, 118.7 and 113.2 mV at phases 0, 0.25, 0.5 and 0.75, against the
+transistors' 103.2, 119.1, 113.8 and 108.5 mV: 4.2 to 4.5% high at every phase (CI run of
+bc14f61). Outside CI, `make model-studies` writes (parameters of the model bench on b9b9070 and,
+for tt, `tests/cases/model_params_tt.json` from the model bench on d088843, the same circuits):
 
-- the stability map against clock rate and dead-zone width (`doc/model_stability_map.md`, on the
-  parameters of `tests/cases/model_params_tt.json`, tree 26de77b): with no dead zone the loop cycles
-  at every clock rate from 50 to 400 MHz, with a 10 mV zone at 200 to 400 MHz, with 20 mV at
-  400 MHz only, and from 40 mV up at none;
-- the limit cycle with no dead zone (`doc/model_limit_cycle.md`, the same parameters): 86.5 mV
-  peak to peak with a 97.5 ns period for the hybrid, 211.8 mV and 205 ns with the digital loop
-  alone;
-- ITAE of the specified step at every corner and phase (`doc/model_itae.md`, the model bench on
-  8c2d6bd): 1498.9 V ns^2 at worst (ss_cold, phase 0.25);
+- the stability map against clock rate and dead-zone width (`doc/model_stability_map.md`): with
+  no dead zone the loop cycles at every clock rate from 50 to 400 MHz, with a 10 mV zone at 200
+  to 400 MHz, with 20 mV at 300 and 400 MHz, and from 40 mV up at none;
+- the limit cycle with no dead zone (`doc/model_limit_cycle.md`): 115.9 mV peak to peak with a
+  135 ns period for the hybrid, 211.8 mV and 205 ns with the digital loop alone;
+- ITAE of the specified step at every corner and phase (`doc/model_itae.md`): 1661.4 V ns^2 at
+  worst (ss_cold, phase 0.25);
 - the static error over a 50 uA load sweep up and down, with C1 to C3 checked at every corner and
-  both VIN ends (`doc/model_static_error.md`, the model bench on 8c2d6bd): 20.1 to 23.2 mV, and
-  C1, C2 and C3 hold everywhere (the lowest dip after HI's first half-unit shed is 1.1815 V, at
-  ff_hot, 1.98 V, against 1.16 V).
+  both VIN ends (`doc/model_static_error.md`): 20.3 to 23.0 mV, and C1, C2 and C3 hold everywhere
+  (the lowest dip after HI's first half-unit shed is 1.1769 V, at ff_hot, 1.98 V, against 1.16 V).
 
 ### Controller bench and flow
 
@@ -225,7 +244,7 @@ unit's cases (a SAT add with the half unit off and on, a HI shed with it on and 
 on, the ends of the count), through the RTL, and compares en[15:0] and the half unit's enable
 with the model's register every cycle; any falling edge of the gated clock in a cycle that the
 rules leave idle is a failure (S3). It first checks itself on a planted mismatch trace and a
-garbled one. In the CI run of 5f52449: 6 traces, 1275 cycles (881 of them idle), 0 failures.
+garbled one. In the CI run of bc14f61: 6 traces, 1275 cycles (863 of them idle), 0 failures.
 
 `flow/` runs the controller through the stock OpenROAD flow on sky130_fd_sc_hd at 200 MHz with
 `CORNERS = slow fast` (ss 100 C 1.60 V and ff -40 C 1.95 V, the kit's extremes for this library;
@@ -233,7 +252,7 @@ it has no 125 C view), a 5% derate and a hold margin of 0.1 ns; the register sit
 edge of the gated clock, the comparators' flags arrive 0.1 to 1.0 ns after the rising edge and SAT
 and reset are asynchronous. The next state under each flag is formed from the register's state
 in kept nets and the flags select last, so the late flags pass through one mux level. Routed, in
-the CI run of 5f52449: setup slack 0.050 ns (slow), hold slack 0.224 ns (fast), no DRC or antenna
+the CI run of bc14f61: setup slack 0.050 ns (slow), hold slack 0.224 ns (fast), no DRC or antenna
 violation. CLK fall to en is 2.10 to 2.54 ns at the slow corner and 0.74 to 0.93 ns at the fast
 one (`make ctrl-flow` on 4bba60c); the co-simulated controller takes 2.5 ns at every corner
 (design review R6), against about 1 ns in the droop budget (pending `budget:ctrl_delay`). The
@@ -241,19 +260,13 @@ flow's `make lvs` is not used.
 
 ### Known misses
 
-- In the CI run of 5f52449, the steady rows at ss_hot, mismatch sample 1: one shift and 6.67 mV
-  of ripple, a late SAT add inside the 10 mA window. The deck holds 10 mA 0.2 us longer since
-  dedc5f7. With it, all 23 conditions of the two rows (tt at both VIN ends, 4 samples; every
-  corner at its own VIN, 3 samples) moved no unit, with at most 0.32 mV of ripple and 17.7 mV of
-  static error, all 23 in the CI run of dedc5f7 (11 of them first with
-  `signoff sim signoff/kumrel.toml steady --corner C --at vdd=V --samples 3` on dedc5f7).
-- PSR at 1 MHz, a stretch row: 10.8 dB at ss_cold against 12.
+- PSR at 1 MHz, a stretch row: 10.7 dB at ss_cold against 12.
 - The three crossings above.
-- 55 degrees of phase margin at every share, the architecture's aim, at tt, ss_cold and ff_cold
-  (the row's 50 is met).
-- Block budgets of the plan that are not met (OTA offset and gain, the analog band's width, the
-  comparators' current, the controller's clock-to-en delay, CI per simulated microsecond) are
-  listed in `signoff/pending` under `budget:`.
+- 55 degrees of phase margin at every share, the architecture's aim, at 40 uA at ff_cold and at
+  tt with VIN 1.98 V (the rows' 50 is met).
+- Block budgets of the plan that are not met (OTA offset, gain and output pole, the analog band's
+  width, the comparators' current, the controller's clock-to-en delay, CI per simulated
+  microsecond) are listed in `signoff/pending` under `budget:`.
 - The specification's reset-recovery and all-digital modes are not built (`signoff/pending`).
 
 ### Simulation time
