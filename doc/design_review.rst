@@ -4,9 +4,9 @@ Design review table
 Every finding of the plan's design review (R1 to R9), of the second review of the plan (S1 to
 S3), of the second round on the plan (T1 to T5), of the third round on the extracted design (U1 to
 U5, and the second read's findings, W1 to W6 here) and of the review of the plan's third revision
-(V1 to V5), and of the later finding on the extracted loop at VIN 1.98 V (X1), with its failing
-case, its severity, the fix taken (or the reason for none), the test or run that covers it, and
-its state.
+(V1 to V5), and of the later findings on the extracted loop at VIN 1.98 V (X1) and on the PSR
+figures (X2), with its failing case, its severity, the fix taken (or the reason for none), the
+test or run that covers it, and its state.
 "CI" is ``signoff run signoff/kumrel.toml`` as ``.ci/run`` runs it on the extracted core; its
 figures are those of the README's results table, which names the run. "Crossings" is
 ``make crossings`` (``doc/crossings.md``).
@@ -325,3 +325,9 @@ figures are those of the README's results table, which names the run. "Crossings
      - OTA contacts in local interconnect; lag network on OUT
      - CI rows phase_margin_vin, phase_margin_cold
      - Met: 53.9 degrees at worst (CI run of bc14f61)
+   * - X2
+     - PSR figures read as the worst case; after a 0.2 to 5 mA step PSR is lower (ss_hot)
+     - Low
+     - Claims narrowed in the README and the datasheet
+     - psr deck with the step first, ss_hot and ss_cold
+     - Documented

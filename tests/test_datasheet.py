@@ -83,6 +83,8 @@ def test_missed_pending_and_stretch_rows(tmp_path):
     psr = table_row(text, "PSR at 1 MHz (stretch)")
     assert psr[3:5] == ["11.5 dB", "ss_cold"]
     assert psr[6] == "missed, stretch (gates nothing)"
+    assert ("PSR is given with the units that the loop reaches when started at 5 mA; after a 0.2 to\n"
+            "5 mA step it is lower, under 11.5 dB, at ss_hot and ss_cold.") in text
 
 
 def test_unmeasured_rows_with_signoffs_words(tmp_path):

@@ -528,6 +528,16 @@ def row_phrase(entry):
     return f"{entry['state']}, worst {entry['worst']} at {entry['where']}" if entry["point"] else entry["state"]
 
 
+def psr_note(rows):
+    """The PSR row's figures hold for the state that the psr bench reaches, started at 5 mA."""
+    if "psr_stretch" not in rows:
+        return ["Not given: the configuration has no row psr_stretch."]
+    psr = rows["psr_stretch"]
+    under = f", under {psr['worst']}," if psr["point"] else ""
+    return ["PSR is given with the units that the loop reaches when started at 5 mA; after a 0.2 to",
+            f"5 mA step it is lower{under} at ss_hot and ss_cold."]
+
+
 def static_error_notes(rows):
     """The static error's rows together: the fixed loads, the trip hold and the ramp."""
     names = ["static_error", "static_error_corners", "static_error_trip", "ramp"]
@@ -724,6 +734,8 @@ def write(arguments):
     add("the run's values. A stretch row gates nothing.")
     add("")
     out.extend(spec_table(entries + goals))
+    add("")
+    out.extend(psr_note(rows_by_name(entries)))
     add("")
     if project_entries:
         add("Project rows, which hold the design to its own budgets:")

@@ -112,7 +112,8 @@ coarse cell draws 36.2 uA at 1.22 V clocked at 200 MHz (`signoff sim signoff/kum
 comparator --corner tt`, circuits of 8c2d6bd). The bench's 1.3 V reference supplies 12.4 to
 17.5 uA to the ladder over the corners and must have a source impedance under 61 ohm to keep
 every tap within 1 mV (`make reference` on 8c2d6bd's circuits; datasheet, "Reference"). PSR at
-1 MHz and 5 mA is 10.7 dB (ss_cold) to 25.9 dB, under the 12 dB stretch at ss_cold.
+1 MHz and 5 mA is 10.7 dB (ss_cold) to 25.9 dB, with the units that the loop reaches when started
+at 5 mA. After a 0.2 to 5 mA step PSR is lower, under 10.7 dB at ss_hot and ss_cold.
 
 ### Analog loop
 
@@ -260,7 +261,8 @@ flow's `make lvs` is not used.
 
 ### Known misses
 
-- PSR at 1 MHz, a stretch row: 10.7 dB at ss_cold against 12.
+- PSR at 1 MHz, a stretch row: 10.7 dB at ss_cold against 12 when started at 5 mA, and lower
+  after a 0.2 to 5 mA step (ss_hot and ss_cold).
 - The three crossings above.
 - 55 degrees of phase margin at every share, the architecture's aim, at 40 uA at ff_cold and at
   tt with VIN 1.98 V (the rows' 50 is met).

@@ -98,6 +98,9 @@ the run's values. A stretch row gates nothing.
 | Controller routed with no DRC violation | <= 0 | 0 | 0 | tt | stock OpenROAD flow on sky130_fd_sc_hd | met |
 | Goal `model_droop_error`: `abs(spec.model_droop - spec.droop_typical) / spec.droop_typical` | <= 0.15 |  | 0.04205 | worst figures | model and transistors | met |
 
+PSR is given with the units that the loop reaches when started at 5 mA; after a 0.2 to
+5 mA step it is lower, under 10.67 dB, at ss_hot and ss_cold.
+
 Project rows, which hold the design to its own budgets:
 
 | Row | Limit | Typical (tt) | Worst | Where | Source | State |
